@@ -1,0 +1,59 @@
+blechop function bench: step from code 0 to +1, clocked, chopping on
+*------------------------------------------------------------------------------
+* function.sp   whole circuit clocked, step and supply power
+*------------------------------------------------------------------------------
+
+.include circuit/blechop.spice
+
+.param period = 156.25n
+.param first  = 20n
+.param skew   = 3n
+.param zero_clocks = 24
+.param plus_clocks = 50
+
+* supplies
+VVDD    vdd     0  {vdd}
+VVDIG   vdig    0  {vdig}
+VHALF   half    0  {vdd/2}
+
+* logic inputs, 500 Ohm and 1 ns edges
+VCLK    clk_s   0  PULSE(0 {vdig} {first} 1n 1n {period/2-1n} {period})
+VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
+VSEL    sel_s   0  0
+VUP     up_s    0  PWL(0 0 {first+zero_clocks*period+skew} 0 {first+zero_clocks*period+skew+1n} {vdig})
+VDN     dn_s    0  0
+RCLK    clk_s   clk     500
+REN     en_s    chop_en 500
+RSEL    sel_s   chop_sel 500
+RUP     up_s    up      500
+RDN     dn_s    dn      500
+
+* segment labels for the measurement, not connected to the circuit
+VMARK   mark    0  PWL(0 0 {first} 0 {first+1p} 1
++                      {first+zero_clocks*period} 1 {first+zero_clocks*period+1p} 2
++                      {first+(zero_clocks+plus_clocks)*period} 2
++                      {first+(zero_clocks+plus_clocks)*period+1p} 0)
+
+XIP     vdd 0 vdig clk chop_en chop_sel up dn outp outn  blechop
+
+* next stage
+RLP     outp    half  10k
+CLP     outp    half  10p
+RLN     outn    half  10k
+CLN     outn    half  10p
+
+.nodeset v(xip.xdac.code_up)=0 v(xip.xdac.code_dn)=0
+
+.tran 0.5n {first+(zero_clocks+plus_clocks+2)*period}
+.option method=gear reltol=1e-4
+.control
+save v(clk) v(mark) v(outp) v(outn) v(vdd) v(vdig) i(vvdd) i(vvdig)
+run
+let vout  = v(outp) - v(outn)
+let power = -v(vdd)*i(vvdd) - v(vdig)*i(vvdig)
+let clk   = v(clk)
+let mark  = v(mark)
+set filetype=ascii
+write tran.raw clk mark vout power
+.endc
+.end

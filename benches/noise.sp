@@ -1,0 +1,38 @@
+blechop noise bench: output noise at code +1, both static chop states
+*------------------------------------------------------------------------------
+* noise.sp   in-band output noise, chopped devices at their floor
+*------------------------------------------------------------------------------
+
+.include benches/frame.inc
+
+* core inputs joined; VNG refers the noise to the amplifier input
+VNG     sump    cinn  dc 0 ac 1
+VINP    sumn    cinp  0
+
+* sense joined as in the top level
+VSENP   outp    sensp 0
+VSENN   outn    sensn 0
+
+.option method=gear reltol=1e-4
+.control
+set filetype=ascii
+
+* devices between the two choppers
+echo xcore.xm1a  > chopped.txt
+echo xcore.xm1b >> chopped.txt
+echo xcore.xm2a >> chopped.txt
+echo xcore.xm2b >> chopped.txt
+
+foreach state 0 1
+  alterparam chop_state = $state
+  reset
+  op
+  let vout  = v(outp) - v(outn)
+  let ibdac = i(vmib)
+  write op{$state}.raw vdd vout ibdac ph1 ph1b ph2 ph2b
+  noise v(outp,outn) vng dec 20 10 2Meg 1
+  setplot previous
+  write noise{$state}.raw all
+end
+.endc
+.end
