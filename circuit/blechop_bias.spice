@@ -1,0 +1,126 @@
+*==============================================================================
+* blechop_bias.spice
+* Beta-multiplier bias, dividers and ready flag
+*==============================================================================
+
+.subckt blechop_bias VDD VSS IB_DAC IB_CORE VCM VDUMP BIAS_RDY
+
+*------------------------------------------------------------------------------
+* Beta multiplier, 10 uA a branch
+*------------------------------------------------------------------------------
+* MN2 is four MN1 wide, so I = 1 / (2 k' S R^2). R is 60 % rsil and 40 % rppd
+* by value: rsil alone overcorrects the mobility and leaves the DAC step high
+* when cold and low when hot.
+XMN1   nb   nb   VSS  VSS  sg13_hv_nmos w=12u l=8u ng=2
+XMN2   nk   nb   ns   VSS  sg13_hv_nmos w=48u l=8u ng=8
+
+* stacked diode, so MN1 and MN2 see equal drain voltage
+XMNC1  nc   nc   nb   VSS  sg13_hv_nmos w=12u l=2u ng=2
+XMNC2  pb   nc   nk   VSS  sg13_hv_nmos w=12u l=2u ng=2
+
+XMP1   pb   pb   VDD  VDD  sg13_hv_pmos w=32u l=8u ng=4
+XMP2   nc   pb   VDD  VDD  sg13_hv_pmos w=32u l=8u ng=4
+
+XRS1   ns   nr1  VSS  rsil w=0.5u l=232u b=0
+XRS2   nr1  nr2  VSS  rsil w=0.5u l=232u b=0
+XRS3   nr2  nr3  VSS  rsil w=0.5u l=232u b=0
+XRP1   nr3  VSS  VSS  rppd w=2u   l=49u  b=0
+
+*------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+* MS1 holds st high whenever MN1 carries nothing, so MS3 conducts in the zero
+* state at DC and .op cannot settle there. Running, MS2 pulls st to ground and
+* only the MS1 trickle remains.
+XMS1   st   VSS  VDD  VDD  sg13_hv_pmos w=0.5u l=100u
+XMS2   st   nb   VSS  VSS  sg13_hv_nmos w=12u  l=8u ng=2
+XMS3   pb   st   nc   VSS  sg13_hv_nmos w=1u   l=1u
+
+*------------------------------------------------------------------------------
+* Reference outputs, 10 uA sinks
+*------------------------------------------------------------------------------
+* nc biases the cascodes, so the output devices sit at the drain voltage of MN1.
+XMOD   odac   nb  VSS   VSS  sg13_hv_nmos w=12u l=8u ng=2
+XMODC  IB_DAC nc  odac  VSS  sg13_hv_nmos w=12u l=2u ng=2
+XMOC   ocore  nb  VSS   VSS  sg13_hv_nmos w=12u l=8u ng=2
+XMOCC  IB_CORE nc ocore VSS  sg13_hv_nmos w=12u l=2u ng=2
+
+*------------------------------------------------------------------------------
+* VCM divider with supply tap
+*------------------------------------------------------------------------------
+* 165 kOhm a side. The tap at 0.9 VDD feeds the supply monitor.
+XRCM1  VDD   vtap  VSS  rppd w=1u l=128u b=0
+XRCM2  vtap  VCM   VSS  rppd w=1u l=510u b=0
+XRCM3  VCM   VSS   VSS  rppd w=1u l=638u b=0
+XCCM   VCM   VSS   cap_cmim w=80u l=80u
+
+*------------------------------------------------------------------------------
+* VDUMP divider
+*------------------------------------------------------------------------------
+* The dumped NMOS and PMOS cell currents cancel here, and 30 pF takes up
+* their mismatch and switching charge.
+XRDU1  VDD    VDUMP  VSS  rppd w=1u l=638u b=0
+XRDU2  VDUMP  VSS    VSS  rppd w=1u l=638u b=0
+XCDU1  VDUMP  VSS    cap_cmim w=100u l=100u
+XCDU2  VDUMP  VSS    cap_cmim w=100u l=100u
+
+*------------------------------------------------------------------------------
+* Supply monitor
+*------------------------------------------------------------------------------
+* vtap is compared with nc (two gate-source drops), so the monitor trips near
+* VDD = 2.2 V and the DAC gate lines are never frozen while the supply is too
+* low for its mirrors. nc follows VDD below that, so a dip reads as low.
+XMCT   ctail  nb    VSS    VSS  sg13_hv_nmos w=1.2u l=8u
+XMCA   cout   vtap  ctail  VSS  sg13_hv_nmos w=4u   l=2u
+XMCB   cmir   nc    ctail  VSS  sg13_hv_nmos w=4u   l=2u
+XMCPA  cout   cmir  VDD    VDD  sg13_hv_pmos w=2u   l=2u
+XMCPB  cmir   cmir  VDD    VDD  sg13_hv_pmos w=2u   l=2u
+
+* cout only swings down to the tail node, so a PMOS stage restores the level
+XMQP   vok    cout  VDD    VDD  sg13_hv_pmos w=1u   l=1u
+XMQN   vok    nb    VSS    VSS  sg13_hv_nmos w=1.2u l=8u
+XMLP2  vlow   vok   VDD    VDD  sg13_hv_pmos w=1u   l=0.45u
+XMLN2  vlow   vok   VSS    VSS  sg13_hv_nmos w=1u   l=0.45u
+
+*------------------------------------------------------------------------------
+* Ready delay, 1 uA into 4.5 pF
+*------------------------------------------------------------------------------
+* cdly is held at ground while the start-up is active or the supply is low.
+* The delay runs from the bias current, as does the charging of the DAC gate
+* lines, so BIAS_RDY keeps twice their charging time at every corner.
+XMPD   cdly   pb    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
+XCDLY  cdly   VSS   cap_cmim w=55u l=55u
+XMRS   cdly   st    VSS    VSS  sg13_hv_nmos w=1u   l=1u
+XMRV   cdly   vlow  VSS    VSS  sg13_hv_nmos w=1u   l=1u
+
+* Schmitt trigger
+XMTN1  sx     cdly  VSS    VSS  sg13_hv_nmos w=1u   l=0.45u
+XMTN2  sbar   cdly  sx     VSS  sg13_hv_nmos w=1u   l=0.45u
+XMTN3  VDD    sbar  sx     VSS  sg13_hv_nmos w=1u   l=0.45u
+XMTP1  sy     cdly  VDD    VDD  sg13_hv_pmos w=2u   l=0.45u
+XMTP2  sbar   cdly  sy     VDD  sg13_hv_pmos w=2u   l=0.45u
+XMTP3  VSS    sbar  sy     VDD  sg13_hv_pmos w=2u   l=0.45u
+
+* output
+XMRP   BIAS_RDY  sbar  VDD  VDD  sg13_hv_pmos w=4u l=0.45u
+XMRN   BIAS_RDY  sbar  VSS  VSS  sg13_hv_nmos w=2u l=0.45u
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+CW1    nb        VSS  10f
+CW2    nc        VSS  10f
+CW3    pb        VSS  10f
+CW4    st        VSS  3f
+CW5    ns        VSS  5f
+CW6    IB_DAC    VSS  40f
+CW7    IB_CORE   VSS  40f
+CW8    VCM       VSS  40f
+CW9    VDUMP     VSS  40f
+CW10   vtap      VSS  3f
+CW11   cout      VSS  3f
+CW12   cdly      VSS  3f
+CW13   sbar      VSS  3f
+CW14   BIAS_RDY  VSS  30f
+
+.ends blechop_bias

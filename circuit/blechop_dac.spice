@@ -1,0 +1,205 @@
+*==============================================================================
+* blechop_dac.spice
+* Three-level cascoded current DAC with code latch
+*==============================================================================
+
+.subckt blechop_dac VDD VSS VDIG UP DN HOLD HOLDB IB_DAC VDUMP BIAS_RDY SUMP SUMN
+
+*------------------------------------------------------------------------------
+* Reference chain
+*------------------------------------------------------------------------------
+* The IB_DAC diode and the NMOS reference run at cell current density, 10 uA
+* against 30 uA, with the cell length.
+XMDP    IB_DAC  IB_DAC  VDD   VDD  sg13_hv_pmos w=40u l=14u ng=4
+XMPM    ndr     IB_DAC  VDD   VDD  sg13_hv_pmos w=40u l=14u ng=4
+
+* NMOS reference with its own cascode, so its drain sits where the cells sit
+XMDNC   ndr     vcn     ndn   VSS  sg13_hv_nmos w=8u    l=1u
+XMDN    ndn     ndr     VSS   VSS  sg13_hv_nmos w=23.4u l=23u ng=2
+
+* cascode gate lines, 5 uA each
+XMPCN   vcn     IB_DAC  VDD   VDD  sg13_hv_pmos w=20u l=14u ng=2
+XMBN    vcn     vcn     VSS   VSS  sg13_hv_nmos w=1u  l=6u
+XMNCP   vcp     ndr     VSS   VSS  sg13_hv_nmos w=11.7u l=23u
+XMBP    vcp     vcp     VDD   VDD  sg13_hv_pmos w=2u  l=5u
+
+XCVCN   vcn     VSS     cap_cmim w=30u l=30u
+XCVCP   vcp     VDD     cap_cmim w=30u l=30u
+
+*------------------------------------------------------------------------------
+* Gate-line filters
+*------------------------------------------------------------------------------
+* Each line is fed through one subthreshold PMOS into 15 pF. Its gate sits
+* about 0.45 V below its source (ndn for the NMOS line, vcp for the PMOS line),
+* which gives some GOhm. A diode-connected pair gives 1e13 Ohm and more, which
+* no operating point resolves. The bypass switch shorts the device until
+* BIAS_RDY, so the lines charge in microseconds. The 10 uA reference charges
+* each 15 pF line in under 2 us, well inside the BIAS_RDY delay.
+XMRP    vbp     vcp     IB_DAC  IB_DAC  sg13_hv_pmos w=0.5u l=56u
+XMSBP   IB_DAC  BIAS_RDY  vbp   VDD     sg13_hv_pmos w=2u l=0.45u
+XCBP1   vbp     VDD     cap_cmim w=100u l=100u
+
+XMRN    vbn     ndn     ndr     ndr     sg13_hv_pmos w=0.5u l=56u
+XMSBN   ndr     rdyb    vbn     VSS     sg13_hv_nmos w=2u l=0.45u
+XCBN1   vbn     VSS     cap_cmim w=100u l=100u
+
+XMRDP   rdyb    BIAS_RDY  VDD   VDD     sg13_hv_pmos w=1u l=0.45u
+XMRDN   rdyb    BIAS_RDY  VSS   VSS     sg13_hv_nmos w=1u l=0.45u
+
+*------------------------------------------------------------------------------
+* Current cells, 30 uA
+*------------------------------------------------------------------------------
+* About 1600 um2 a cell for flicker noise, overdrive below 0.5 V at tt
+
+* P side, NMOS cell
+XMNP    nxp     vbn     VSS   VSS  sg13_hv_nmos w=70u l=23u ng=4
+XMNPC   ncp     vcn     nxp   VSS  sg13_hv_nmos w=24u l=1u  ng=4
+XMNPO   SUMP    snp_o   ncp   VSS  sg13_hv_nmos w=4u  l=0.45u
+XMNPD   VDUMP   snp_d   ncp   VSS  sg13_hv_nmos w=4u  l=0.45u
+
+* N side, NMOS cell
+XMNN    nxn     vbn     VSS   VSS  sg13_hv_nmos w=70u l=23u ng=4
+XMNNC   ncn     vcn     nxn   VSS  sg13_hv_nmos w=24u l=1u  ng=4
+XMNNO   SUMN    snn_o   ncn   VSS  sg13_hv_nmos w=4u  l=0.45u
+XMNND   VDUMP   snn_d   ncn   VSS  sg13_hv_nmos w=4u  l=0.45u
+
+* P side, PMOS cell
+XMPP    pxp     vbp     VDD   VDD  sg13_hv_pmos w=120u l=14u ng=4
+XMPPC   pcp     vcp     pxp   VDD  sg13_hv_pmos w=48u  l=1u  ng=4
+XMPPO   SUMP    spp_o   pcp   VDD  sg13_hv_pmos w=10u  l=0.45u
+XMPPD   VDUMP   spp_d   pcp   VDD  sg13_hv_pmos w=10u  l=0.45u
+
+* N side, PMOS cell
+XMPN    pxn     vbp     VDD   VDD  sg13_hv_pmos w=120u l=14u ng=4
+XMPNC   pcn     vcp     pxn   VDD  sg13_hv_pmos w=48u  l=1u  ng=4
+XMPNO   SUMN    spn_o   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
+XMPND   VDUMP   spn_d   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
+
+*------------------------------------------------------------------------------
+* Level shifters
+*------------------------------------------------------------------------------
+* The second pull-down has its gate on VDIG and its source on the input, so no
+* VDIG inverter is needed and no static current flows in either state.
+XLUN1   up_a    UP      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLUN2   up_b    VDIG    UP    VSS  sg13_hv_nmos w=4u   l=0.45u
+XLUP1   up_a    up_b    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLUP2   up_b    up_a    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLUIP   up_d    up_a    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
+XLUIN   up_d    up_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
+
+XLDN1   dn_a    DN      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDN2   dn_b    VDIG    DN    VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDP1   dn_a    dn_b    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLDP2   dn_b    dn_a    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLDIP   dn_d    dn_a    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
+XLDIN   dn_d    dn_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
+
+*------------------------------------------------------------------------------
+* Code latch
+*------------------------------------------------------------------------------
+* Transparent while HOLD is high, holding while it is low. Storage nodes are
+* up_q, up_qb, dn_q and dn_qb. With HOLD low the loop is bistable, so static
+* benches must set these nodes with .nodeset.
+XKUN1   up_d    HOLD    up_q   VSS  sg13_hv_nmos w=1u l=0.45u
+XKUP1   up_d    HOLDB   up_q   VDD  sg13_hv_pmos w=1u l=0.45u
+XKUIP   up_qb   up_q    VDD    VDD  sg13_hv_pmos w=1u l=0.45u
+XKUIN   up_qb   up_q    VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKUFP   up_fb   up_qb   VDD    VDD  sg13_hv_pmos w=0.5u l=0.45u
+XKUFN   up_fb   up_qb   VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKUN2   up_fb   HOLDB   up_q   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKUP2   up_fb   HOLD    up_q   VDD  sg13_hv_pmos w=0.5u l=0.45u
+
+XKDN1   dn_d    HOLD    dn_q   VSS  sg13_hv_nmos w=1u l=0.45u
+XKDP1   dn_d    HOLDB   dn_q   VDD  sg13_hv_pmos w=1u l=0.45u
+XKDIP   dn_qb   dn_q    VDD    VDD  sg13_hv_pmos w=1u l=0.45u
+XKDIN   dn_qb   dn_q    VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKDFP   dn_fb   dn_qb   VDD    VDD  sg13_hv_pmos w=0.5u l=0.45u
+XKDFN   dn_fb   dn_qb   VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKDN2   dn_fb   HOLDB   dn_q   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKDP2   dn_fb   HOLD    dn_q   VDD  sg13_hv_pmos w=0.5u l=0.45u
+
+*------------------------------------------------------------------------------
+* Decode
+*------------------------------------------------------------------------------
+* plus = UP and not DN, minus = DN and not UP, both forced low while HOLD is high
+XDPP1   dp1     up_qb   VDD    VDD  sg13_hv_pmos w=3u l=0.45u
+XDPP2   dp2     dn_q    dp1    VDD  sg13_hv_pmos w=3u l=0.45u
+XDPP3   plus    HOLD    dp2    VDD  sg13_hv_pmos w=3u l=0.45u
+XDPN1   plus    up_qb   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+XDPN2   plus    dn_q    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+XDPN3   plus    HOLD    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+
+XDMP1   dm1     dn_qb   VDD    VDD  sg13_hv_pmos w=3u l=0.45u
+XDMP2   dm2     up_q    dm1    VDD  sg13_hv_pmos w=3u l=0.45u
+XDMP3   minus   HOLD    dm2    VDD  sg13_hv_pmos w=3u l=0.45u
+XDMN1   minus   dn_qb   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+XDMN2   minus   up_q    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+XDMN3   minus   HOLD    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+
+XDPIP   plusb   plus    VDD    VDD  sg13_hv_pmos w=2u l=0.45u
+XDPIN   plusb   plus    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+XDMIP   minusb  minus   VDD    VDD  sg13_hv_pmos w=2u l=0.45u
+XDMIN   minusb  minus   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+
+*------------------------------------------------------------------------------
+* Switch drivers
+*------------------------------------------------------------------------------
+* Each switch gate turns on fast and off slowly (a weak 4 um long device), so
+* the summing and dump switches of a cell overlap at every transition and the
+* cascode drain never floats.
+
+* NMOS switches, fast rise
+XWA1    snp_o   plusb   VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
+XWA2    snp_o   plusb   VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWB1    snp_d   plus    VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
+XWB2    snp_d   plus    VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWC1    snn_o   minusb  VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
+XWC2    snn_o   minusb  VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWD1    snn_d   minus   VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
+XWD2    snn_d   minus   VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+
+* PMOS switches, fast fall
+XWE1    spp_o   minus   VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWE2    spp_o   minus   VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
+XWF1    spp_d   minusb  VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWF2    spp_d   minusb  VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
+XWG1    spn_o   plus    VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWG2    spn_o   plus    VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
+XWH1    spn_d   plusb   VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWH2    spn_d   plusb   VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+CW1     vbn     VSS   40f
+CW2     vbp     VSS   40f
+CW3     vcn     VSS   30f
+CW4     vcp     VSS   30f
+CW5     ndr     VSS   10f
+CW6     IB_DAC  VSS   20f
+CW7     ncp     VSS   5f
+CW8     ncn     VSS   5f
+CW9     pcp     VSS   5f
+CW10    pcn     VSS   5f
+CW11    SUMP    VSS   20f
+CW12    SUMN    VSS   20f
+CW13    VDUMP   VSS   30f
+CW14    snp_o   VSS   5f
+CW15    snp_d   VSS   5f
+CW16    snn_o   VSS   5f
+CW17    snn_d   VSS   5f
+CW18    spp_o   VSS   5f
+CW19    spp_d   VSS   5f
+CW20    spn_o   VSS   5f
+CW21    spn_d   VSS   5f
+CW22    HOLD    VSS   20f
+CW23    HOLDB   VSS   20f
+CW24    up_q    VSS   3f
+CW25    dn_q    VSS   3f
+CW26    plus    VSS   5f
+CW27    minus   VSS   5f
+CW28    UP      VSS   10f
+CW29    DN      VSS   10f
+CW30    BIAS_RDY VSS  10f
+
+.ends blechop_dac
