@@ -1,27 +1,27 @@
 blechop cmloop bench: common-mode loop gain, both static chop states
 *------------------------------------------------------------------------------
-* cmloop.sp   common-mode loop broken at the CMFB sense inputs
+* cmloop.sp   common-mode loop gain by series injection
 *------------------------------------------------------------------------------
 
 .include benches/frame.inc
+
+VVDD    vdd     0  {vdd}
 
 * core inputs joined as in the top level
 VINP    sumn    cinp  0
 VINN    sump    cinn  0
 
-* common-mode loop broken at the sense inputs, DC path kept
-LSENP   outp    sensp 1G
-LSENN   outn    sensn 1G
-CSENP   sensp   injc  1
-CSENN   sensn   injc  1
-VINJC   injc    0  dc 0 ac 1
+* common-mode injection in series with the sense inputs
+VSENP   outp    sensp dc 0 ac 1
+VSENN   outn    sensn dc 0 ac 1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set filetype=ascii
 foreach state 0 1
   alterparam chop_state = $state
   reset
+  optran 0 0 0 20n 30u 3u
   op
   let vout  = v(outp) - v(outn)
   let ibdac = i(vmib)

@@ -3,15 +3,13 @@
 *------------------------------------------------------------------------------
 
 * The blocks are wired as in the top level, except the core inputs (cinp,
-* cinn) and the CMFB sense inputs (sensp, sensn), which each bench joins or
-* breaks. CLK is idle, CHOP_EN low and CHOP_SEL sets the static chop state.
+* cinn) and the CMFB sense inputs (sensp, sensn), which each bench joins
+* through its own sources. CLK is idle, CHOP_EN low and CHOP_SEL sets the static chop state.
 * UP is held high, and the latch is set to code +1.
 
 .param chop_state = 0
-.param ramp       = 1u
 
-* supplies, the ramp serves the start-up bench only
-VVDD    vdd     0  dc {vdd} pwl(0 0 {ramp} {vdd})
+* supplies, VDD in each bench
 VVDIG   vdig    0  {vdig}
 VHALF   half    0  {vdd/2}
 
@@ -58,4 +56,7 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-.nodeset v(xdac.code_up)={vdd} v(xdac.code_dn)=0
+* The operating point comes from a power-up transient (optran in each bench),
+* which starts from these latch levels. 2.7 V stands for the high level at
+* every corner.
+.ic v(xdac.up_q)=2.7 v(xdac.up_qb)=0 v(xdac.dn_q)=0 v(xdac.dn_qb)=2.7

@@ -1,28 +1,27 @@
 blechop loop bench: differential loop gain, both static chop states
 *------------------------------------------------------------------------------
-* loop.sp   differential loop broken at the core inputs
+* loop.sp   differential loop gain by series injection
 *------------------------------------------------------------------------------
 
 .include benches/frame.inc
 
-* loop broken at the core inputs, DC path kept
-LBRP    sumn    cinp  1G
-LBRN    sump    cinn  1G
-CINP    cinp    injp  1
-CINN    cinn    injn  1
-VINJP   injp    0  dc 0 ac 0.5
-VINJN   injn    0  dc 0 ac 0.5 180
+VVDD    vdd     0  {vdd}
+
+* differential injection in series with the core inputs
+VINJP   sumn    cinp  dc 0 ac 0.5
+VINJN   sump    cinn  dc 0 ac 0.5 180
 
 * sense joined as in the top level
 VSENP   outp    sensp 0
 VSENN   outn    sensn 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set filetype=ascii
 foreach state 0 1
   alterparam chop_state = $state
   reset
+  optran 0 0 0 20n 30u 3u
   op
   let vout  = v(outp) - v(outn)
   let ibdac = i(vmib)

@@ -43,11 +43,14 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-.nodeset v(xip.xdac.code_up)=0 v(xip.xdac.code_dn)=0
+* The operating point comes from a power-up transient (optran below), which
+* starts the latch at code 0. 2.7 V stands for the high level at every corner.
+.ic v(xip.xdac.up_q)=0 v(xip.xdac.up_qb)=2.7 v(xip.xdac.dn_q)=0 v(xip.xdac.dn_qb)=2.7
 
 .tran 0.5n {first+(settle_clocks+window_clocks+2)*period}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
+optran 0 0 0 20n 30u 3u
 save v(clk) v(mark) v(outp) v(outn)
 set filetype=ascii
 
@@ -61,6 +64,7 @@ write paired.raw clk mark vout
 alterparam high_clocks = 1
 alterparam cycle_clocks = 2
 reset
+optran 0 0 0 20n 30u 3u
 run
 let vout = v(outp) - v(outn)
 let clk  = v(clk)

@@ -83,13 +83,13 @@ XMLP2  vlow   vok   VDD    VDD  sg13_hv_pmos w=1u   l=0.45u
 XMLN2  vlow   vok   VSS    VSS  sg13_hv_nmos w=1u   l=0.45u
 
 *------------------------------------------------------------------------------
-* Ready delay, 1 uA into 4.5 pF
+* Ready delay, 1 uA into 6 pF
 *------------------------------------------------------------------------------
 * cdly is held at ground while the start-up is active or the supply is low.
 * The delay runs from the bias current, as does the charging of the DAC gate
 * lines, so BIAS_RDY keeps twice their charging time at every corner.
 XMPD   cdly   pb    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
-XCDLY  cdly   VSS   cap_cmim w=55u l=55u
+XCDLY  cdly   VSS   cap_cmim w=63u l=63u
 XMRS   cdly   st    VSS    VSS  sg13_hv_nmos w=1u   l=1u
 XMRV   cdly   vlow  VSS    VSS  sg13_hv_nmos w=1u   l=1u
 

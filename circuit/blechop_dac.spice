@@ -29,19 +29,23 @@ XCVCP   vcp     VDD     cap_cmim w=30u l=30u
 *------------------------------------------------------------------------------
 * Gate-line filters
 *------------------------------------------------------------------------------
-* Each line is fed through one subthreshold PMOS into 15 pF. Its gate sits
-* about 0.45 V below its source (ndn for the NMOS line, vcp for the PMOS line),
-* which gives some GOhm. A diode-connected pair gives 1e13 Ohm and more, which
+* Each line is fed through one long subthreshold PMOS into 30 pF. Its gate
+* sits about 0.45 V below its source (ndn for the NMOS line, vcp for the PMOS
+* line), which gives several GOhm and a corner near 1 Hz. The filter's own
+* noise in the band scales with corner over capacitance, so both are pushed
+* as far as area allows. A diode-connected pair gives 1e13 Ohm and more, which
 * no operating point resolves. The bypass switch shorts the device until
-* BIAS_RDY, so the lines charge in microseconds. The 10 uA reference charges
-* each 15 pF line in under 2 us, well inside the BIAS_RDY delay.
-XMRP    vbp     vcp     IB_DAC  IB_DAC  sg13_hv_pmos w=0.5u l=56u
+* BIAS_RDY, so the lines charge from the 10 uA reference in about 3 us each,
+* well inside the BIAS_RDY delay.
+XMRP    vbp     vcp     IB_DAC  IB_DAC  sg13_hv_pmos w=0.3u l=200u
 XMSBP   IB_DAC  BIAS_RDY  vbp   VDD     sg13_hv_pmos w=2u l=0.45u
 XCBP1   vbp     VDD     cap_cmim w=100u l=100u
+XCBP2   vbp     VDD     cap_cmim w=100u l=100u
 
-XMRN    vbn     ndn     ndr     ndr     sg13_hv_pmos w=0.5u l=56u
+XMRN    vbn     ndn     ndr     ndr     sg13_hv_pmos w=0.3u l=200u
 XMSBN   ndr     rdyb    vbn     VSS     sg13_hv_nmos w=2u l=0.45u
 XCBN1   vbn     VSS     cap_cmim w=100u l=100u
+XCBN2   vbn     VSS     cap_cmim w=100u l=100u
 
 XMRDP   rdyb    BIAS_RDY  VDD   VDD     sg13_hv_pmos w=1u l=0.45u
 XMRDN   rdyb    BIAS_RDY  VSS   VSS     sg13_hv_nmos w=1u l=0.45u
