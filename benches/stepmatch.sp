@@ -66,7 +66,8 @@ CLN     outn    half  10p
 .ic v(xip.xdac.up_q)=0 v(xip.xdac.up_qb)=2.7 v(xip.xdac.dn_q)=0 v(xip.xdac.dn_qb)=2.7
 
 .tran 0.5n {first+(lead+8*hold+tail)*period}
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3 moved the tt step by 0.07 % against 1e-4 and ran 1.8 times faster
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .control
 optran 0 0 0 20n 30u 3u
 save v(clk) v(mark) v(outp) v(outn)
