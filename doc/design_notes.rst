@@ -1,0 +1,178 @@
+=====================
+blechop design notes
+=====================
+
+Each note records a design failure met while the blocks were built, with its
+cause and the fix now in the circuit. Figures name the bench and corner that
+showed them.
+
+1. Amplifier core
+=================
+
+1.1 Common-mode latch at power-up
+---------------------------------
+
+The first core placed the CMFB on the NMOS sinks. Its operating point
+latched with both outputs at ground and the input pair's tail at 0 V. The
+input common mode follows the output, so the whole top current went into the
+folded branches, and the sinks, already in triode, could reach only twice
+their nominal current against 70 uA of top current. A 2:1 sense pair helped
+until the stack was resized. The fix moves the CMFB to the gate line of the
+top PMOS sources, which can always cut the current back, and leaves the
+sinks a fixed low-noise mirror (core_ac, tt and ff_cold).
+
+1.2 PMOS cascode in triode at ss_hot
+------------------------------------
+
+With 0.67 V of output swing the gate of the lightly loaded output PMOS rose
+to about VDD - 0.8 V, and the top sources took 0.7 V at 0.5 V overdrive. The
+PMOS cascode left saturation and the loop gain fell to 61 dB at ss_hot. The
+top sources now run at about 0.3 V overdrive, the cascodes and sinks are
+wider, the output devices run at about 0.4 V overdrive and the cascode-bias
+diodes were retuned (core_ac, ss_hot).
+
+1.3 Sink flicker
+----------------
+
+The hv NMOS flicker corner lies near 1 MHz, about 540 nV/rtHz at 1 kHz for
+10 um2 referred to the gate. Sinks of 120 um2 at a third of the pair's gm
+would put about 6 uVrms at the output against their 2.5 uVrms share. The
+sinks are 320 um2 at a gm ratio of about 0.28 (core_ac noise, ss_hot).
+
+1.4 Operating point at ff_cold
+------------------------------
+
+Gmin and source stepping both failed at ff_cold, and ngspice fell back to a
+transient operating point, which the 1 GH loop-break inductor makes
+meaningless. The benches set ``rshunt=1e12`` and check their operating point
+before printing a figure (core_ac, ff_cold).
+
+1.5 Phase margin at ss_cold
+---------------------------
+
+A 1 kOhm nulling resistor only cancelled the right-half-plane zero, and the
+margin was 47 deg at ss_cold. A 2.5 kOhm rppd places a left-half-plane zero
+near the output pole, which gives 60 to 68 deg at every corner (core_ac).
+
+2. Bias and DAC
+===============
+
+2.1 rsil alone over-corrected the step
+--------------------------------------
+
+A beta multiplier with rsil alone made the current track the rsil tempco so
+strongly that the step estimate was 0.81 V at ss_hot and 1.41 V at ff_cold,
+outside the 0.85 to 1.35 V planned for every corner. The resistor is now
+about 60 % rsil and 40 % rppd by value, which gives 0.96 to 1.17 V
+(bias_block, four corners).
+
+2.2 Supply sensitivity of the beta multiplier
+---------------------------------------------
+
+The first beta multiplier moved 1.6 %/V with the supply because its two
+NMOS saw different drain voltages. A stacked-diode branch now equalises
+them (bias_block).
+
+2.3 Supply monitor
+------------------
+
+The first monitor compared 0.45 VDD with the beta-multiplier gate and missed
+a dip to 1.2 V, because that gate collapses with VDD. It now compares a
+0.9 VDD tap with the cascode gate line, which follows VDD while the bias is
+off. Its comparator output only fell to the tail node, so the following
+inverter drew about 25 uA of crowbar current. A PMOS gain stage with a 1 uA
+sink restores the level (bias_block).
+
+2.4 Gate-line filter against the operating point
+-------------------------------------------------
+
+A diode-connected pseudo-resistor pair (1e13 Ohm and more) left every
+operating point unresolved, and even a plain 1 GOhm resistor needed
+abstol=1e-15. Each line now uses one long subthreshold PMOS whose gate sits
+about 0.45 V below its source. The whole circuit's DC operating point still
+fails in ngspice with these lines and the other blocks together, so every
+bench takes its operating point from a power-up transient (optran), which
+charges the lines through their bypass switches as the circuit does at
+power-up (section 3.1).
+
+2.5 BIAS_RDY before the gate lines were charged
+-----------------------------------------------
+
+In the first whole-circuit power-up at tt, BIAS_RDY rose at 8.8 us while the
+NMOS gate line was still charging from the 10 uA reference into 30 pF. The
+line froze at 0.45 V, the NMOS cells stayed off and the PMOS cells' dumped
+current drove VDUMP to 3.1 V. The ready delay now runs 1 uA into 6 pF, about
+twice the time the reference needs for both lines, and both run from the
+same bias current, so the ratio holds over corners.
+
+2.6 Gate-line filter noise
+--------------------------
+
+With 15 pF lines and a 0.7 GOhm NMOS-line pseudo-resistor (corner near
+15 Hz) the pseudo-resistor's own noise put 17.9 uVrms at the output, and the
+noise bench read 22.7 uVrms at tt. The in-band noise of such a filter
+scales with its corner over its capacitance. The pseudo-resistors are now
+0.3 um by 200 um and each line carries 30 pF, and the bench reads
+10.7 uVrms at tt, with 5.6 uVrms still from the NMOS-line filter (noise,
+tt).
+
+2.7 Gate lines frozen during a slow supply ramp
+-----------------------------------------------
+
+With a 100 us supply ramp BIAS_RDY rises near 2.3 V, before the supply has
+reached its final value. The filtered lines hold the bias of that moment,
+and the DAC supply current stays 2 % below its full-supply value for the
+filter's time constant of about 0.1 s. The startup bench therefore finds no
+settling within its 160 us at tt. This is open: the ready delay must restart
+while the supply is still rising.
+
+3. Clock generator
+==================
+
+3.1 NaN at the first Newton step
+--------------------------------
+
+The first level shifter drove its second pull-down from a common-gate device
+whose source was the input pin, and the operating point hit NaN at the first
+Newton step once the inputs came through 500 Ohm. An inverter on VDIG now
+drives the second pull-down. The NaN came back as the block grew, so the
+block bench uses ``noopiter``. The whole-circuit benches use a power-up
+transient for their operating point instead.
+
+3.2 Old phase falling too soon after HOLD
+-----------------------------------------
+
+The chop path was only a few gates longer than the HOLD path, and the old
+phase fell only 0.88 ns after HOLD rose at tt. A long-channel delay chain
+now sits between the state flop and the non-overlap gates (clkgen_block,
+tt and ff_cold).
+
+3.3 HOLD width spread
+---------------------
+
+The kit's rppd and cap_cmim corners move together, so RC alone spans 0.80
+to 1.23 of nominal, and the first one-shot spread 16.0 to 27.3 ns. The ramp
+and the pulse now start from the same shifter edge with matched gate
+counts, and a long-NMOS detector trips near 0.68 VDD, a threshold that is
+lowest at ss_hot where the RC is highest. The width is 16.56 to 25.07 ns
+over the four corners (clkgen_block).
+
+4. Whole circuit
+================
+
+4.1 Loop gain after a circuit reset
+-----------------------------------
+
+The first loop bench read a loop gain of 1.4e-6 in chop state 0. After
+``reset`` ngspice drops the optran setting, so the AC analysis solved its
+own operating point and found a dead amplifier. Each bench now sets optran
+again after every reset (loop, tt).
+
+4.2 Loop break with inductors
+-----------------------------
+
+A 1 GH inductor and a 1 F capacitor break the loop only in DC and AC. In the
+power-up transient that sets the operating point they grounded the core
+inputs, and the input pair's tail collapsed. The loop and CMFB benches now
+inject in series with 0 V DC sources, which keeps the loop closed in every
+analysis (loop and cmloop, tt).
