@@ -15,17 +15,18 @@ VINN    sump    cinn  0
 VSENP   outp    sensp dc 0 ac 1
 VSENN   outn    sensn dc 0 ac 1
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set filetype=ascii
 foreach state 0 1
   alterparam chop_state = $state
   reset
-  optran 0 0 0 20n 30u 3u
+  optran 0 0 0 20n 30u 0
   op
   let vout  = v(outp) - v(outn)
   let ibdac = i(vmib)
-  write op{$state}.raw vdd vout ibdac ph1 ph1b ph2 ph2b
+  let rfb   = -1 / i(vrref)
+  write op{$state}.raw vdd vout ibdac rfb ph1 ph1b ph2 ph2b
   ac dec 40 1 1G
   let loopgain = -(v(outp) + v(outn)) / (v(sensp) + v(sensn))
   write cmloop{$state}.raw loopgain

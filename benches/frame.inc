@@ -31,6 +31,11 @@ XDAC    vdd_dac 0 vdig up dn hold holdb ib_dac_d vdump bias_rdy sump sumn  blech
 XCORE   vdd 0 ib_core vcm ph1 ph1b ph2 ph2b cinp cinn outp outn sensp sensn  blechop_core
 XFB     sump sumn outp outn 0  blechop_fb
 
+* replica of one feedback resistor, so the operating-point check uses the
+* resistance of the corner
+VRREF   rref    0  1
+XRREF   rref    0  0  rppd  w=2u  l=154.5u b=0
+
 * reference current and supply current of the DAC, measured
 VMIB    ib_dac_d ib_dac  0
 VMDAC   vdd     vdd_dac  0
@@ -49,6 +54,11 @@ CWIBC   ib_core 0  20f
 CWVCM   vcm     0  20f
 CWDUMP  vdump   0  30f
 CWRDY   bias_rdy 0 20f
+CWCLK   clk     0  50f
+CWEN    chop_en 0  30f
+CWSEL   chop_sel 0 30f
+CWUP    up      0  30f
+CWDN    dn      0  30f
 
 * next stage
 RLP     outp    half  10k
@@ -56,7 +66,8 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-* The operating point comes from a power-up transient (optran in each bench),
-* which starts from these latch levels. 2.7 V stands for the high level at
-* every corner.
+* The operating point comes from a power-up transient (optran in each bench,
+* with rshunt 1e10), which starts the latch and the UP and DN level shifters
+* at code +1. 2.7 V stands for the high level at every corner.
 .ic v(xdac.up_q)=2.7 v(xdac.up_qb)=0 v(xdac.dn_q)=0 v(xdac.dn_qb)=2.7
+.ic v(xdac.up_a)=0 v(xdac.up_b)=2.7 v(xdac.up_d)=2.7 v(xdac.dn_a)=2.7 v(xdac.dn_b)=0 v(xdac.dn_d)=0

@@ -224,17 +224,16 @@ def chopped_floor_noise(frequency, total, chopped, gain, floor_frequency=1e6, lo
 # ------------------------------------------------------------------------------
 
 DAC_RATIO = 3.0          # cell current over IB_DAC
-FEEDBACK_OHMS = 20e3
 
 
 def static_point(run, state):
     """Checks the operating point a static bench wrote in one chop state, and prints it."""
     name = f"op{state}.raw"
     point = read_raw(os.path.join(run, name))
-    names = ["vdd", "vout", "ibdac", "ph1", "ph1b", "ph2", "ph2b"]
+    names = ["vdd", "vout", "ibdac", "rfb", "ph1", "ph1b", "ph2", "ph2b"]
     value = {key: float(np.real(vector(point, key, name))[0]) for key in names}
-    expected = 2 * DAC_RATIO * value["ibdac"] * FEEDBACK_OHMS
-    for key in ("vout", "ibdac", "ph1", "ph1b", "ph2", "ph2b"):
+    expected = 2 * DAC_RATIO * value["ibdac"] * value["rfb"]
+    for key in ("vout", "ibdac", "rfb", "ph1", "ph1b", "ph2", "ph2b"):
         print(f"op{state}_{key} = {value[key]:.6g}")
 
     if value["ibdac"] <= 0 or abs(value["vout"] - expected) > 0.1 * abs(expected):

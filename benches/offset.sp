@@ -40,13 +40,15 @@ RLN     outn    half  10k
 CLN     outn    half  10p
 
 * The operating point comes from a power-up transient (optran below), which
-* starts the latch at code 0. 2.7 V stands for the high level at every corner.
+* starts the latch and the UP and DN level shifters at code 0. 2.7 V stands for the high level at every corner.
 .ic v(xip.xdac.up_q)=0 v(xip.xdac.up_qb)=2.7 v(xip.xdac.dn_q)=0 v(xip.xdac.dn_qb)=2.7
+.ic v(xip.xdac.up_a)=2.7 v(xip.xdac.up_b)=0 v(xip.xdac.up_d)=0 v(xip.xdac.dn_a)=2.7 v(xip.xdac.dn_b)=0 v(xip.xdac.dn_d)=0
 
 .tran 0.5n {first+(clocks+3)*period}
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* reltol 1e-3 moved the tt offset of seed 1 by 0.6 uV against 1e-4 and ran faster
+.option method=gear reltol=1e-3 klu rshunt=1e10
 .control
-optran 0 0 0 20n 30u 3u
+optran 0 0 0 20n 30u 0
 save v(clk) v(mark) v(outp) v(outn)
 run
 let vout = v(outp) - v(outn)

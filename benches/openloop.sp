@@ -15,17 +15,18 @@ VINJN   sump    cinn  dc 0 ac 0.5 180
 VSENP   outp    sensp 0
 VSENN   outn    sensn 0
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set filetype=ascii
 foreach state 0 1
   alterparam chop_state = $state
   reset
-  optran 0 0 0 20n 30u 3u
+  optran 0 0 0 20n 30u 0
   op
   let vout  = v(outp) - v(outn)
   let ibdac = i(vmib)
-  write op{$state}.raw vdd vout ibdac ph1 ph1b ph2 ph2b
+  let rfb   = -1 / i(vrref)
+  write op{$state}.raw vdd vout ibdac rfb ph1 ph1b ph2 ph2b
   ac dec 10 1 1k
   let gain = (v(outp) - v(outn)) / (v(cinp) - v(cinn))
   write openloop{$state}.raw gain

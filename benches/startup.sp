@@ -14,12 +14,12 @@ VINN    sump    cinn  0
 VSENP   outp    sensp 0
 VSENN   outn    sensn 0
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set filetype=ascii
 
 * settled values at full supply
-optran 0 0 0 20n 30u 3u
+optran 0 0 0 20n 30u 0
 op
 let ibias   = i(vmib)
 let icell   = i(vmdac)

@@ -37,5 +37,10 @@ CWIBC   IB_CORE VSS  20f
 CWVCM   VCM     VSS  20f
 CWDUMP  VDUMP   VSS  30f
 CWRDY   BIAS_RDY VSS 20f
+CWCLK   CLK     VSS  50f
+CWEN    CHOP_EN VSS  30f
+CWSEL   CHOP_SEL VSS 30f
+CWUP    UP      VSS  30f
+CWDN    DN      VSS  30f
 
 .ends blechop

@@ -176,3 +176,31 @@ power-up transient that sets the operating point they grounded the core
 inputs, and the input pair's tail collapsed. The loop and CMFB benches now
 inject in series with 0 V DC sources, which keeps the loop closed in every
 analysis (loop and cmloop, tt).
+
+4.3 Common-mode return ratio at the sense inputs
+------------------------------------------------
+
+The cmloop bench injects in series with SENSEP and SENSEN. At tt the return
+ratio there is -126 at DC: the sense inputs and the outputs move in phase,
+at code +1 and at code 0 alike, although every transient at tt settles. A
+second common-mode path explains it. The output common mode reaches the
+input pair through the feedback resistors, raises the tail node and, through
+the tail device's output conductance, the pair current. That lowers the
+first-stage nodes and raises the outputs, a positive loop whose gain exceeds
+one on its own. The CMFB through the top sources overrides it, so the whole
+loop is stable, but its margin cannot be read from a crossover at the sense
+port. The cmfb_pm row stays open until the common-mode loop is broken where
+both paths meet (the core outputs, with voltage and current injection) or
+the tail is made stiff enough that the second path stays below one.
+
+4.4 Operating point at ff_cold
+------------------------------
+
+Newton, gmin and source stepping all fail on the whole circuit, so every
+bench takes its operating point from a power-up transient (optran). With a
+3 us supply ramp and rshunt 1e12 that transient reached NaN at ff_cold in the
+clock generator's level shifters, whose nodes all start at 0 V. Without the
+ramp and with rshunt 1e10 it converges at all four corners. The shunts add
+0.1 nS to each node, a quarter of the conductance of the DAC gate-line
+pseudo-resistors, and so raise the filter corners in .noise by about a
+third (loop, noise and function, ff_cold).

@@ -274,8 +274,8 @@ def test_offset_is_mean_over_whole_clocks(tmp_path):
 # Static operating point
 # ------------------------------------------------------------------------------
 
-def write_point(folder, state, vout, ph1=3.3, ph2=0.0):
-    values = {"vdd": 3.3, "vout": vout, "ibdac": 10e-6,
+def write_point(folder, state, vout, ph1=3.3, ph2=0.0, rfb=20e3):
+    values = {"vdd": 3.3, "vout": vout, "ibdac": 10e-6, "rfb": rfb,
               "ph1": ph1, "ph1b": 3.3 - ph1, "ph2": ph2, "ph2b": 3.3 - ph2}
     write_raw(os.path.join(folder, f"op{state}.raw"),
               {name: np.array([value]) for name, value in values.items()}, plot="Operating Point")
@@ -290,6 +290,14 @@ def test_static_point_at_code_one(tmp_path, capsys):
 @pytest.mark.parametrize("vout", [0.0, -1.2, 1.35])
 def test_static_point_wrong_code_fails(tmp_path, vout):
     write_point(tmp_path, 0, vout)
+    with pytest.raises(measure.MeasureError):
+        measure.static_point(str(tmp_path), 0)
+
+
+def test_static_point_follows_resistor_corner(tmp_path):
+    write_point(tmp_path, 0, 1.08, rfb=18e3)
+    measure.static_point(str(tmp_path), 0)
+    write_point(tmp_path, 0, 1.08, rfb=22e3)
     with pytest.raises(measure.MeasureError):
         measure.static_point(str(tmp_path), 0)
 
