@@ -134,10 +134,13 @@ def segment_window(time, mark, edges, label, clocks):
     inside = np.abs(mark - label) < 0.25
     if not np.any(inside):
         raise MeasureError(f"segment {label} is missing")
-    first = time[np.argmax(inside)]
-    last = time[len(inside) - 1 - np.argmax(inside[::-1])]
-    if last >= time[-1]:
+    # The first contiguous run only: a later label ramp can pass through this
+    # label at a single sample.
+    begin = int(np.argmax(inside))
+    if np.all(inside[begin:]):
         raise MeasureError(f"segment {label} runs to the end of the run, so it may be cut short")
+    end = begin + int(np.argmax(~inside[begin:])) - 1
+    first, last = time[begin], time[end]
     owned = edges[(edges >= first) & (edges <= last)]
     if len(owned) < clocks + 1:
         raise MeasureError(f"segment {label} holds {max(len(owned) - 1, 0)} whole clocks, "

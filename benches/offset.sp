@@ -46,7 +46,7 @@ CLN     outn    half  10p
 
 .tran 0.5n {first+(clocks+3)*period}
 * reltol 1e-3 moved the tt offset of seed 1 by 0.6 uV against 1e-4 and ran faster
-.option method=gear reltol=1e-3 klu rshunt=1e10
+.option method=gear reltol=1e-3 rshunt=1e10
 .control
 optran 0 0 0 20n 30u 0
 save v(clk) v(mark) v(outp) v(outn)

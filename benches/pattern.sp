@@ -49,7 +49,7 @@ CLN     outn    half  10p
 .ic v(xip.xdac.up_a)=2.7 v(xip.xdac.up_b)=0 v(xip.xdac.up_d)=0 v(xip.xdac.dn_a)=2.7 v(xip.xdac.dn_b)=0 v(xip.xdac.dn_d)=0
 
 .tran 0.5n {first+(settle_clocks+window_clocks+2)*period}
-.option method=gear reltol=1e-4 klu rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 optran 0 0 0 20n 30u 0
 save v(clk) v(mark) v(outp) v(outn)

@@ -68,7 +68,7 @@ CLN     outn    half  10p
 
 .tran 0.5n {first+(lead+8*hold+tail)*period}
 * reltol 1e-3 moved the tt step by 0.07 % against 1e-4 and ran 1.8 times faster
-.option method=gear reltol=1e-3 klu rshunt=1e10
+.option method=gear reltol=1e-3 rshunt=1e10
 .control
 optran 0 0 0 20n 30u 0
 save v(clk) v(mark) v(outp) v(outn)

@@ -204,3 +204,11 @@ ramp and with rshunt 1e10 it converges at all four corners. The shunts add
 0.1 nS to each node, a quarter of the conductance of the DAC gate-line
 pseudo-resistors, and so raise the filter corners in .noise by about a
 third (loop, noise and function, ff_cold).
+
+4.5 KLU at ff_cold
+------------------
+
+With the KLU solver the function bench stopped at ff_cold on a falling CLK
+edge ("timestep too small", trouble with node clk). The default sparse
+solver runs it through at the cost of about 10 % more time, so no transient
+bench uses KLU (function, ff_cold).

@@ -102,6 +102,18 @@ def test_segment_window_is_last_whole_clocks():
     assert stop == pytest.approx(40 * PERIOD - PERIOD / 80, abs=PERIOD / 200)
 
 
+def test_segment_ignores_a_later_ramp_through_its_label():
+    run = clocked_run([0.0, 1.0, 2.0], 20)
+    last = np.nonzero(run["mark"] == 3)[0][-1]
+    run["mark"][last + 1] = 2.0
+    run["vout"][last + 1] = 50.0
+    edges = measure.clock_edges(run["time"], run["clk"])
+    start, stop = measure.segment_window(run["time"], run["mark"], edges, 2, 8)
+    assert stop < 41 * PERIOD
+    assert measure.segment_mean(run["time"], run["vout"], run["mark"], edges, 2, 8) == pytest.approx(
+        1.0, abs=1e-9)
+
+
 def test_segment_too_short_fails():
     run = clocked_run([0.0, 1.0], 6)
     edges = measure.clock_edges(run["time"], run["clk"])
