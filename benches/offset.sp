@@ -8,7 +8,7 @@ blechop offset bench: residual offset at code 0, chopping on
 .param period = 156.25n
 .param first  = 20n
 .param skew   = 3n
-.param clocks = 48
+.param clocks = 64
 
 * supplies
 VVDD    vdd     0  {vdd}
@@ -45,8 +45,10 @@ CLN     outn    half  10p
 .ic v(xip.xdac.up_a)=2.7 v(xip.xdac.up_b)=0 v(xip.xdac.up_d)=0 v(xip.xdac.dn_a)=2.7 v(xip.xdac.dn_b)=0 v(xip.xdac.dn_d)=0
 
 .tran 0.5n {first+(clocks+3)*period}
-* reltol 1e-3 moved the tt offset of seed 1 by 0.6 uV against 1e-4 and ran faster
-.option method=gear reltol=1e-3 rshunt=1e10
+* reltol 1e-3 moved the tt offset of seed 1 by 0.6 uV against 1e-4 and ran
+* faster. abstol and chgtol are loosened because some seeds at ff_cold and
+* ss_cold stopped on "timestep too small" with the defaults.
+.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15 rshunt=1e10
 .control
 optran 0 0 0 20n 30u 0
 save v(clk) v(mark) v(outp) v(outn)

@@ -212,3 +212,15 @@ With the KLU solver the function bench stopped at ff_cold on a falling CLK
 edge ("timestep too small", trouble with node clk). The default sparse
 solver runs it through at the cost of about 10 % more time, so no transient
 bench uses KLU (function, ff_cold).
+
+4.6 Offset seeds that stopped or started far off
+------------------------------------------------
+
+In the first whole run three of the 24 offset samples stopped, one at a
+falling CLK edge at ff_cold and two in the power-up transient, all on
+"timestep too small". With abstol 1e-10 and chgtol 1e-15 all three run
+through. One of them then started with 0.68 V of differential output and
+had not settled by its window, so it read 3.77 mV while its output was
+heading for 0.07 mV. The offset bench now settles for 32 clocks (5 us,
+about eight time constants) before its 32-clock window (offset,
+ff_cold sample 3).
