@@ -79,15 +79,39 @@ blechop_fb      20 kOhm rppd (2 um wide) in parallel with 40 pF cap_cmim, each s
 5. Electrical characteristics
 =============================
 
-The table is filled from the sign-off run described in section 6.
+The table gives the worst figure of each corner from one whole
+``signoff run signoff/blechop.toml`` (``make test``) on the schematic with
+estimated wire loads. Offset is the worst of six fixed-seed mismatch samples
+at each corner. Open rows are listed in signoff/pending.
 
-.. include:: characteristics.rst
+=====================  ===================  =========  =========  =========  =========
+Row                    Limit                tt         ss_hot     ss_cold    ff_cold
+=====================  ===================  =========  =========  =========  =========
+step (function)        1.00 to 1.10 V (tt)  1.035 V    0.891 V    0.989 V    1.212 V
+                       0.60 to 1.60 V
+supply power           at most 4 mW (tt)    1.92 mW    1.21 mW    1.21 mW    2.60 mW
+loop phase margin      at least 50 deg      68.4 deg   63.2 deg   63.5 deg   69.4 deg
+loop unity gain        (reported)           5.57 MHz   3.63 MHz   4.95 MHz   8.26 MHz
+CMFB phase margin      at least 45 deg      open       open       open       open
+output noise           at most 16 uVrms     10.70      12.11      8.96       9.52
+residual offset        at most 1.5 mV       0.194 mV   0.192 mV   0.207 mV   0.200 mV
+pattern error          at most 0.2 %        0.026 %    0.029 %    0.017 %    0.023 %
+step match             at most 2 %          0.026 %    0.045 %    0.043 %    0.024 %
+test-mode step         reported             1.036 V    0.897 V    0.995 V    1.213 V
+start-up settling      at most 20 us        open       open       14.1 us    open
+open-loop gain         at least 70 dB       103.3 dB   97.1 dB    102.8 dB   105.8 dB
+=====================  ===================  =========  =========  =========  =========
+
+Power is bound at tt only, and the step at tt to the narrower range. The
+noise is a .noise estimate at code +1 held static, in both chop states, with
+the devices between the choppers at their white floor. Without that floor
+the same runs read 15.3, 17.8, 13.3 and 13.3 uVrms.
 
 6. Typical curves
 =================
 
 The curves below were written by doc/plots/make_plots.py from the raw files
-of a whole ``signoff run signoff/blechop.toml`` on the schematic.
+of the same run.
 
 .. image:: plots/function_step.png
 

@@ -28,25 +28,33 @@ that window.
 
 ## 2. Results
 
-The table gives each row of the specification with its figure at the
-typical corner and its worst figure over the four corners (tt; ss_hot and
-ss_cold at 2.7 V; ff_cold at 3.6 V). Every figure is from the schematic with
-estimated wire loads; no block is drawn yet. The runs are
-`signoff sim signoff/blechop.toml BENCH --corner tt` for the tt column and
-`signoff run signoff/blechop.toml` for the corner column. Rows that are not
-met or not built are listed, with their reasons, in
-[signoff/pending](signoff/pending).
+The table gives every row of the specification with its worst figure at
+each corner (tt at 3.3 V and 27 C; ss_hot and ss_cold at 2.7 V, 105 C and
+-40 C; ff_cold at 3.6 V and -40 C). All figures come from one whole
+`signoff run signoff/blechop.toml`, the run that `make test` makes, on the
+schematic with estimated wire loads. No block is drawn yet, so no figure is
+extracted. Rows that are not met or not built are listed, with their
+reasons, in [signoff/pending](signoff/pending).
 
-| row | limit | tt | worst corner | view |
-|---|---|---|---|---|
-| main_function_typ (function.step_v) | 1.00 to 1.10 V | 1.038 V | tt only | schematic |
-| main_function (function.step_v) | 0.60 to 1.60 V | 1.038 V | see pending | schematic |
-| power (function.power_mw) | at most 4 mW | 1.92 mW | tt only | schematic |
-| loop_pm (loop.pm_deg) | at least 50 deg | 68.4 deg | see pending | schematic |
-| open_loop_gain (openloop.gain_db), stretch | at least 70 dB | 103.6 dB | see pending | schematic |
-| noise (noise.vn_uvrms) | at most 16 uVrms | 10.7 uVrms | see pending | schematic |
-| cmfb_pm, offset, pattern, step_match, startup | see the specification | pending | pending | |
-| model_agreement, model_snr, logic and flow rows | see the specification | not built | | |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | view |
+|---|---|---|---|---|---|---|
+| main_function_typ (function.step_v) | 1.00 to 1.10 V | 1.035 V | not bound | not bound | not bound | schematic |
+| main_function (function.step_v) | 0.60 to 1.60 V | 1.035 V | 0.891 V | 0.989 V | 1.212 V | schematic |
+| power (function.power_mw) | at most 4 mW | 1.92 mW | not bound | not bound | not bound | schematic |
+| loop_pm (loop.pm_deg) | at least 50 deg | 68.4 deg | 63.2 deg | 63.5 deg | 69.4 deg | schematic |
+| cmfb_pm (cmloop.pm_deg) | at least 45 deg | open | open | open | open | schematic |
+| noise (noise.vn_uvrms) | at most 16 uVrms | 10.70 | 12.11 | 8.96 | 9.52 | schematic |
+| offset (offset.vos_mv), worst of 6 seeds | at most 1.5 mV | 0.194 mV | 0.192 mV | 0.207 mV | 0.200 mV | schematic |
+| pattern (pattern.error_pct) | at most 0.2 % | 0.026 % | 0.029 % | 0.017 % | 0.023 % | schematic |
+| step_match (stepmatch.mismatch_pct) | at most 2 % | 0.026 % | 0.045 % | 0.043 % | 0.024 % | schematic |
+| step_reported (stepmatch.step_v) | reported | 1.036 V | 0.897 V | 0.995 V | 1.213 V | schematic |
+| startup (startup.settle_us) | at most 20 us | open | open | 14.1 us | open | schematic |
+| open_loop_gain (openloop.gain_db), stretch | at least 70 dB | 103.3 dB | 97.1 dB | 102.8 dB | 105.8 dB | schematic |
+| model_agreement, model_snr (stretch) | at most 2 %, at least 95 dB | not built | | | | |
+| logic_bench, logic_reset, flow rows | see the specification | not built | | | | |
+
+The step_match row is met with codes driven from the bench. It stays open
+in signoff/pending until the test-mode controller drives them.
 
 ## 3. Ports
 
@@ -76,8 +84,8 @@ OPEN means that every failure is on the pending list.
 | `make test` | runs the measurement tests, then `signoff run signoff/blechop.toml`, then prints signoff/pending |
 | `make bench BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 
-A whole `make test` takes about an hour on 8 cores. `.ci/run` installs the
-packages and calls `make test`.
+A whole `make test` took 45 minutes of wall time and 295 CPU minutes on
+8 cores. `.ci/run` installs the packages and calls `make test`.
 
 ## 5. Files
 
