@@ -60,8 +60,8 @@ def test_raw_complex(tmp_path):
     assert measure.read_raw(path)["loopgain"][0] == 3 - 4j
 
 
-@pytest.mark.parametrize("case", ["raw_truncated.raw", "raw_bad_value.raw", "raw_no_header.raw",
-                                  "raw_empty.raw"])
+@pytest.mark.parametrize("case", ["raw_truncated.txt", "raw_bad_value.txt", "raw_no_header.txt",
+                                  "raw_empty.txt"])
 def test_raw_garbled_fails(case):
     with pytest.raises(measure.MeasureError):
         measure.read_raw(os.path.join(CASES, case))
@@ -340,7 +340,7 @@ def test_unknown_bench_is_usage_error():
 
 
 def test_garbled_run_prints_no_figure(tmp_path):
-    shutil.copy(os.path.join(CASES, "raw_bad_value.raw"), os.path.join(tmp_path, "tran.raw"))
+    shutil.copy(os.path.join(CASES, "raw_bad_value.txt"), os.path.join(tmp_path, "tran.raw"))
     assert measure.main(["function", str(tmp_path)]) == 1
 
 
