@@ -84,7 +84,7 @@ OPEN means that every failure is on the pending list.
 | `make test` | runs the measurement tests, then `signoff run signoff/blechop.toml`, then prints signoff/pending |
 | `make bench BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 
-A whole `make test` took 45 minutes of wall time and 295 CPU minutes on
+A whole `make test` took 33 minutes of wall time and 231 CPU minutes on
 8 cores. `.ci/run` installs the packages and calls `make test`.
 
 ## 5. Files
