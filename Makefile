@@ -14,7 +14,7 @@ CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := bias_block dac_block release startup core_ac loop clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
-.PHONY: sim bench test measure-tests signoff times pending crossings devices clean
+.PHONY: sim bench test measure-tests signoff times pending crossings devices layout clean
 
 # function bench at one corner, step and supply power
 sim: | build
@@ -23,6 +23,18 @@ sim: | build
 
 build:
 	mkdir -p build
+
+# the drawn core, from its klayout.db script
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS            := build/gds/blechop_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/blechop_core.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no python with the klayout module: set PYTHON_EXE"; exit 1; }
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/blechop_core.py $@
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
 bench:

@@ -392,6 +392,18 @@ def bench_openloop(run):
     return figures
 
 
+def bench_coregain(run):
+    figures = []
+    for state in (0, 1):
+        vectors, frequency, path = loop_sweep(run, state, "coregain")
+        gain = vector(vectors, "gain", path)
+        if frequency[0] > 10.0:
+            raise MeasureError(f"{path}: the sweep starts at {frequency[0]:.3g} Hz, above the gain plateau")
+        ugf, margin = phase_margin(frequency, gain)
+        figures += [("gain_db", 20 * math.log10(abs(gain[0]))), ("ugf_mhz", ugf / 1e6), ("pm_deg", margin)]
+    return figures
+
+
 # ------------------------------------------------------------------------------
 # Common-mode loop
 # ------------------------------------------------------------------------------
@@ -842,6 +854,7 @@ BENCHES = {
     "loop": bench_loop,
     "cmloop": bench_cmloop,
     "openloop": bench_openloop,
+    "coregain": bench_coregain,
     "noise": bench_noise,
     "startup": bench_startup,
     "dacmatch": bench_dacmatch,

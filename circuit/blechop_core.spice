@@ -123,9 +123,46 @@ XRZNN  MILNN   GATENN  VSS rppd w=2u l=27u b=0
 * Common-mode feedback
 * ----------------------------------------------------------------------------
 
-* sense divider, 500 kOhm per side with feed-forward caps
-XRSP   SENSEP  CMSENSE VSS rppd w=1u l=1900u b=0
-XRSN   SENSEN  CMSENSE VSS rppd w=1u l=1900u b=0
+* sense divider, 500 kOhm per side with feed-forward caps, each side in
+* 19 straight 100 um segments that fold in the layout
+XRSP1    SENSEP  RSP1    VSS rppd w=1u l=100u b=0
+XRSP2    RSP1    RSP2    VSS rppd w=1u l=100u b=0
+XRSP3    RSP2    RSP3    VSS rppd w=1u l=100u b=0
+XRSP4    RSP3    RSP4    VSS rppd w=1u l=100u b=0
+XRSP5    RSP4    RSP5    VSS rppd w=1u l=100u b=0
+XRSP6    RSP5    RSP6    VSS rppd w=1u l=100u b=0
+XRSP7    RSP6    RSP7    VSS rppd w=1u l=100u b=0
+XRSP8    RSP7    RSP8    VSS rppd w=1u l=100u b=0
+XRSP9    RSP8    RSP9    VSS rppd w=1u l=100u b=0
+XRSP10   RSP9    RSP10   VSS rppd w=1u l=100u b=0
+XRSP11   RSP10   RSP11   VSS rppd w=1u l=100u b=0
+XRSP12   RSP11   RSP12   VSS rppd w=1u l=100u b=0
+XRSP13   RSP12   RSP13   VSS rppd w=1u l=100u b=0
+XRSP14   RSP13   RSP14   VSS rppd w=1u l=100u b=0
+XRSP15   RSP14   RSP15   VSS rppd w=1u l=100u b=0
+XRSP16   RSP15   RSP16   VSS rppd w=1u l=100u b=0
+XRSP17   RSP16   RSP17   VSS rppd w=1u l=100u b=0
+XRSP18   RSP17   RSP18   VSS rppd w=1u l=100u b=0
+XRSP19   RSP18   CMSENSE VSS rppd w=1u l=100u b=0
+XRSN1    SENSEN  RSN1    VSS rppd w=1u l=100u b=0
+XRSN2    RSN1    RSN2    VSS rppd w=1u l=100u b=0
+XRSN3    RSN2    RSN3    VSS rppd w=1u l=100u b=0
+XRSN4    RSN3    RSN4    VSS rppd w=1u l=100u b=0
+XRSN5    RSN4    RSN5    VSS rppd w=1u l=100u b=0
+XRSN6    RSN5    RSN6    VSS rppd w=1u l=100u b=0
+XRSN7    RSN6    RSN7    VSS rppd w=1u l=100u b=0
+XRSN8    RSN7    RSN8    VSS rppd w=1u l=100u b=0
+XRSN9    RSN8    RSN9    VSS rppd w=1u l=100u b=0
+XRSN10   RSN9    RSN10   VSS rppd w=1u l=100u b=0
+XRSN11   RSN10   RSN11   VSS rppd w=1u l=100u b=0
+XRSN12   RSN11   RSN12   VSS rppd w=1u l=100u b=0
+XRSN13   RSN12   RSN13   VSS rppd w=1u l=100u b=0
+XRSN14   RSN13   RSN14   VSS rppd w=1u l=100u b=0
+XRSN15   RSN14   RSN15   VSS rppd w=1u l=100u b=0
+XRSN16   RSN15   RSN16   VSS rppd w=1u l=100u b=0
+XRSN17   RSN16   RSN17   VSS rppd w=1u l=100u b=0
+XRSN18   RSN17   RSN18   VSS rppd w=1u l=100u b=0
+XRSN19   RSN18   CMSENSE VSS rppd w=1u l=100u b=0
 XCSP   SENSEP  CMSENSE cap_cmim w=18u l=18u
 XCSN   SENSEN  CMSENSE cap_cmim w=18u l=18u
 
@@ -138,37 +175,5 @@ XMCT   CMTAIL  VBN     VSS     VSS sg13_hv_nmos w=16u  l=2u  ng=2
 XMC1   VBPT    CMSENSE CMTAIL  VSS sg13_hv_nmos w=4u   l=2u  ng=1
 XMC2   VDD     VCM     CMTAIL  VSS sg13_hv_nmos w=4u   l=2u  ng=1
 XMCD   VBPT    VBPT    VDD     VDD sg13_hv_pmos w=6.9u l=2u  ng=1
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-CW1    IB_CORE VSS 20f
-CW2    VBN     VSS 20f
-CW3    VBNC    VSS 20f
-CW4    VBPC    VSS 20f
-CW5    VABP    VSS 15f
-CW6    VABN    VSS 15f
-CW7    PH1     VSS 40f
-CW8    PH1B    VSS 40f
-CW9    PH2     VSS 40f
-CW10   PH2B    VSS 40f
-CW11   GATEA   VSS 5f
-CW12   GATEB   VSS 5f
-CW13   TAIL    VSS 5f
-CW14   FOLDA   VSS 10f
-CW15   FOLDB   VSS 10f
-CW16   CASP    VSS 5f
-CW17   CASN    VSS 5f
-CW18   GATEPP  VSS 10f
-CW19   GATENP  VSS 10f
-CW20   GATEPN  VSS 10f
-CW21   GATENN  VSS 10f
-CW22   OUTP    VSS 30f
-CW23   OUTN    VSS 30f
-CW24   VBPT    VSS 20f
-CW25   VBS     VSS 20f
-CW26   CMSENSE VSS 5f
-CW27   VCM     VSS 20f
 
 .ends blechop_core
