@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 CONFIG    := signoff/blechop.toml
+CORE_CONFIG := signoff/blechop_core.toml
 CROSSINGS := benches/crossings.toml
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
@@ -49,8 +50,8 @@ devices:
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	$(SIGNOFF) run $(CORE_CONFIG); status=$$?; $(SIGNOFF) run $(CONFIG) || status=1; exit $$status
 
 # run time of every bench of the last whole run
 times:
@@ -61,8 +62,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: measure-tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+test: measure-tests layout
+	$(SIGNOFF) run $(CORE_CONFIG); status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory times || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

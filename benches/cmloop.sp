@@ -16,7 +16,7 @@ VINN    sump    cinn  0
 VSENP   outp    sensp dc 0 ac 0
 VSENN   outn    sensn dc 0 ac 0
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14
 
 * The common-mode probe of the frame breaks the loop at the core outputs,
 * where the CMFB path and the path through the feedback resistors and the

@@ -41,7 +41,7 @@ foreach state 0 1
   alterparam state = $state
   reset
   op
-  print v(outp) v(outn) v(inp) v(inn)
+  write corepoint{$state}.raw v(outp) v(outn) v(vcm)
   ac dec 40 1 1G
   let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
   write coregain{$state}.raw gain

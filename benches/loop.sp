@@ -15,7 +15,7 @@ VINJN   sump    cinn  dc 0 ac 0.5 180
 VSENP   outp    sensp 0
 VSENN   outn    sensn 0
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14
 
 * one pass for each chop state: power-up and operating point, then the loop
 .control

@@ -392,9 +392,25 @@ def bench_openloop(run):
     return figures
 
 
+CORE_CM_TOLERANCE = 0.1      # output common mode against VCM, V
+CORE_DM_TOLERANCE = 0.01     # differential output in unity feedback, V
+
+
+def core_point(run, state):
+    """Refuse an operating point that is not the unity-feedback one."""
+    path = f"corepoint{state}.raw"
+    vectors = read_raw(os.path.join(run, path))
+    outp, outn, vcm = (float(np.real(vector(vectors, name, path)[0])) for name in ("outp", "outn", "vcm"))
+    if abs((outp + outn) / 2 - vcm) > CORE_CM_TOLERANCE:
+        raise MeasureError(f"{path}: output common mode {(outp + outn) / 2:.3f} V against VCM {vcm:.3f} V")
+    if abs(outp - outn) > CORE_DM_TOLERANCE:
+        raise MeasureError(f"{path}: differential output {outp - outn:.4f} V in unity feedback")
+
+
 def bench_coregain(run):
     figures = []
     for state in (0, 1):
+        core_point(run, state)
         vectors, frequency, path = loop_sweep(run, state, "coregain")
         gain = vector(vectors, "gain", path)
         if frequency[0] > 10.0:

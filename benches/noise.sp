@@ -15,7 +15,7 @@ VINP    sumn    cinp  0
 VSENP   outp    sensp 0
 VSENN   outn    sensn 0
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14
 
 * The chopped devices are picked from the run's netlist by the nets they
 * touch, so the deck writes the noise of every device.

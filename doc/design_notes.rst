@@ -539,3 +539,17 @@ power-up transient of three other seeds (ff_cold samples 2 and 3, tt sample
 6). The offset bench therefore settles for 40 clocks (6.25 us, 7.8 time
 constants) before its 16-clock window. The figure of tt sample 5 still
 holds the tail of its start, about 0.3 mV by the time constant.
+
+4.17 Power-up convergence without the wire loads
+------------------------------------------------
+
+With the core's estimated wire loads taken out and its sense resistors cut
+into 19 segments for the layout, the loop bench stopped in its power-up
+transient at tt in chop state 1 ("timestep too small", NaN at every node).
+Each change alone converged. With the supply ramped over 1 us by optran the
+loop and noise benches still stopped at ff_cold, and without ``cshunt`` the
+loop bench stopped at tt and ff_cold and the common-mode loop at tt. With
+``cshunt=1e-14`` the loop, cmloop and noise benches gave figures at the four
+corners (loop margin 80.66 deg at tt, against 81.04 deg with 1 fF). The
+static benches now use 10 fF, which is below the wiring capacitance that the
+extraction puts on most of the core's nets.

@@ -471,6 +471,44 @@ def test_openloop_without_gain_vector_fails(tmp_path):
     assert measure.main(["openloop", str(tmp_path)]) == 1
 
 
+def write_core(folder, state, gain, outp=1.66, outn=1.66, vcm=1.65):
+    write_raw(os.path.join(folder, f"corepoint{state}.raw"),
+              {"v(outp)": np.array([outp]), "v(outn)": np.array([outn]), "v(vcm)": np.array([vcm])},
+              plot="Operating Point")
+    frequency, loop = two_pole_loop(gain, 10.0, 1e9)
+    write_raw(os.path.join(folder, f"coregain{state}.raw"),
+              {"frequency": frequency + 0j, "gain": loop}, plot="AC Analysis")
+
+
+@pytest.mark.parametrize("gains", [(1e6, 1e4), (1e4, 1e6)])
+def test_core_gain_in_either_order(tmp_path, gains):
+    for state, gain in enumerate(gains):
+        write_core(tmp_path, state, gain)
+    figures = dict()
+    for name, value in measure.bench_coregain(str(tmp_path)):
+        figures.setdefault(name, []).append(value)
+    # the sweep starts at 1 Hz, a tenth of the pole
+    expected = [20 * math.log10(gain / math.hypot(1, 1 / 10.0)) for gain in gains]
+    assert figures["gain_db"] == pytest.approx(expected, abs=1e-6)
+    # one pole: unity gain near gain times the pole
+    for ugf, gain in zip(figures["ugf_mhz"], gains):
+        assert ugf == pytest.approx(gain * 10.0 / 1e6, rel=0.05)
+
+
+@pytest.mark.parametrize("point", [dict(outp=1.9, outn=1.9), dict(outp=1.70, outn=1.62)])
+def test_core_gain_refuses_a_wrong_point(tmp_path, point):
+    for state in (0, 1):
+        write_core(tmp_path, state, 1e5, **point)
+    assert measure.main(["coregain", str(tmp_path)]) == 1
+
+
+def test_core_gain_without_sweep_fails(tmp_path):
+    for state in (0, 1):
+        write_core(tmp_path, state, 1e5)
+    os.remove(os.path.join(tmp_path, "coregain1.raw"))
+    assert measure.main(["coregain", str(tmp_path)]) == 1
+
+
 # ------------------------------------------------------------------------------
 # Common-mode loop on a synthetic network
 # ------------------------------------------------------------------------------
