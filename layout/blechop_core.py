@@ -373,7 +373,7 @@ n_depth = max(device.depth() for device, _ in n_slots)
 RAIL = 3.0
 vss_rail = (0.0, RAIL)
 n_row = Row(-1, RAIL + 0.6 + n_depth, 0.6)
-channel_bottom = n_row.y + 1.6
+channel_bottom = n_row.y + 3.0
 track_y = {net: channel_bottom + (len(TRACKS) - 1 - i) * TRACK for i, net in enumerate(TRACKS)}
 p_row = Row(+1, channel_bottom + (len(TRACKS) - 1) * TRACK + 1.6, 0.0)
 vdd_rail = (p_row.y + p_depth + 0.6, p_row.y + p_depth + 0.6 + RAIL)
@@ -402,11 +402,18 @@ n_x0 = min(x for _, x in n_slots) - 1.0
 n_x1 = max(x + d.width for d, x in n_slots) + 1.0
 
 rect("ThickGateOx", p_x0, p_row.y - 1.1, p_x1, p_row.y + max(d.wf for d, _ in p_slots) + 1.1)
-rect("ThickGateOx", n_x0, n_row.y + 1.1, n_x1, n_row.y - max(d.wf for d, _ in n_slots) - 1.1)
+rect("ThickGateOx", n_x0 - 0.5, n_row.y + 2.4, n_x1 + 0.5, n_row.y - max(d.wf for d, _ in n_slots) - 1.1)
 rect("NWell", p_x0 - 0.5, p_row.y - 1.2, p_x1 + 0.5, vdd_rail[1] + 0.4)
 
 pcell("ntap1", p_x0, vdd_rail[0] + 1.0, w="%gu" % snap(p_x1 - p_x0, 0.01), l="1u")
 pcell("ptap1", n_x0, vss_rail[0] + 1.0, w="%gu" % snap(n_x1 - n_x0, 0.01), l="1u")
+
+# second substrate tie above the NMOS gates, so that short devices stay
+# within the latch-up distance; its ends run down to the VSS rail
+pcell("ptap1", n_x0, n_row.y + 1.0, w="%gu" % snap(n_x1 - n_x0, 0.01), l="1u")
+for x in (n_x0 - 0.4, n_x1 + 0.4):
+    vwire("Metal1", x, vss_rail[1] - 0.2, n_row.y + 1.97, 0.8)
+    rect("Metal1", x - 0.4, n_row.y + 1.03, x + (1.4 if x < 0 else -1.4), n_row.y + 1.97)
 
 #------------------------------------------------------------------------------
 # Passives above the PMOS row
@@ -461,7 +468,7 @@ for side in (-1, +1):
     cs_y = block + 13.0
     pcell("cmim", cs_x, cs_y, w="%gu" % CS_SIDE, l="%gu" % CS_SIDE)
     port_x = side * 3.5
-    hwire("Metal5", min(first_inner[0], port_x), max(first_inner[0], port_x), first_inner[1], 1.0)
+    hwire("Metal5", min(first_inner[0], port_x) - 0.5, max(first_inner[0], port_x) + 0.5, first_inner[1], 1.0)
     vwire("Metal5", port_x, first_inner[1] - 1.5, y_top, 1.0)
     rect("TopMetal1", port_x - 0.82, cs_y + CS_SIDE - 1.0, port_x + 0.82, first_inner[1] - 0.2)
     via(port_x, first_inner[1] - 1.0, "Metal5", "TopMetal1")
@@ -479,7 +486,7 @@ for side in (-1, +1):
         left, right = resistor(rz_left, rz_y, RZ_LENGTH, 2.0)
         mil, gate_head = (right, left) if side < 0 else (left, right)
         via(*mil, "Metal1", "Metal5")
-        vwire("Metal5", mil[0], mil[1], cc_y + 1.0, 1.0)
+        vwire("Metal5", mil[0], mil[1] - 0.5, cc_y + 1.0, 1.0)
         via(*gate_head, "Metal1", "Metal5")
         drops.append((gate, gate_head[0], gate_head[1]))
 
@@ -515,7 +522,7 @@ for name, (y0, y1) in (("VSS", vss_rail), ("VDD", vdd_rail)):
 
 # VDD track reaches the rail beyond the last PMOS slot
 vdd_column = min(c for c in p_row.grid if c > p_x1 + 1.0)
-pins.append(("VDD", vdd_column, vdd_rail[0] + 0.5, p_row))
+pins.append(("VDD", vdd_column, vdd_rail[0] + 0.7, p_row))
 rect("Via2", vdd_column - CUT / 2, vdd_rail[0] + 0.5 - CUT / 2, vdd_column + CUT / 2, vdd_rail[0] + 0.5 + CUT / 2)
 
 # inputs rise from the bottom edge
@@ -548,7 +555,7 @@ for net, x, y, row in pins:
 
 for net, x, y in drops:
     if y is not None:
-        vwire("Metal5", x, y, track_y[net] - 0.3, 1.0)
+        vwire("Metal5", x, y + 0.5, track_y[net] - 0.3, 1.0)
     rect("Via4", x - CUT / 2, track_y[net] - CUT / 2, x + CUT / 2, track_y[net] + CUT / 2)
 
 #------------------------------------------------------------------------------
