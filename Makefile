@@ -14,7 +14,7 @@ CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := bias_block dac_block release startup core_ac loop clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
-.PHONY: sim bench test measure-tests signoff times pending crossings devices layout clean
+.PHONY: sim bench test measure-tests signoff times pending crossings devices layout layout-plot clean
 
 # function bench at one corner, step and supply power
 sim: | build
@@ -35,6 +35,10 @@ $(GDS): layout/blechop_core.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "no python with the klayout module: set PYTHON_EXE"; exit 1; }
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/blechop_core.py $@
+
+# picture of the drawn core for the datasheet
+layout-plot: $(GDS)
+	$(PYTHON) layout/plot_layout.py $(GDS) doc/plots/blechop_core_layout.png
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
 bench:

@@ -43,8 +43,9 @@ def polygons(layout, cell, number):
         return []
     region = db.Region(cell.begin_shapes_rec(index)).merged()
     scale = layout.dbu
-    return [[(point.x * scale, point.y * scale) for point in polygon.each_point_hull()]
-            for polygon in region.each()]
+    # trapezoids keep the holes of ring-shaped polygons open
+    return [[(point.x * scale, point.y * scale) for point in piece.each_point()]
+            for polygon in region.each() for piece in polygon.decompose_trapezoids()]
 
 
 def main(gds=GDS, png=PNG):
