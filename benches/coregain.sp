@@ -33,7 +33,7 @@ VINJN   injn    0       dc 0 ac 0.5 180
 CLP     outp    0       10p
 CLN     outn    0       10p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set filetype=ascii
@@ -42,6 +42,20 @@ foreach state 0 1
   reset
   op
   print v(outp) v(outn) v(inp) v(inn)
+
+  * the loop-break inductors hold only in a true operating point, not in
+  * ngspice's transient fallback
+  let follow = abs(v(inp) - v(outn)) + abs(v(inn) - v(outp))
+  let vcm_err = abs((v(outp) + v(outn))/2 - v(vcm))
+  if follow > 1m
+    echo "operating point off: inputs miss the outputs by $&follow V"
+    quit 1
+  end
+  if vcm_err > 0.1
+    echo "operating point off: output common mode $&vcm_err V from VCM"
+    quit 1
+  end
+
   ac dec 40 1 1G
   let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
   write coregain{$state}.raw gain

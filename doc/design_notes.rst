@@ -66,6 +66,37 @@ unity-gain frequency. core_ac then reads 63.2 deg at that crossing and 71.7
 to 80.7 deg at the four corners. A 4.5 kOhm trial gave 74 to 93 deg, with
 the zero below the crossover.
 
+1.7 Latch-up distance in the NMOS row
+-------------------------------------
+
+The first drawn core tied the substrate only along the VSS rail. The NMOS
+row is aligned at its gate edge, so the short devices (the tail halves, the
+input-chopper switches and most of the bias) sat more than 20 um from that
+tie, and the kit's DRC reported nine LU.b errors. A second ptap1 strip now
+runs above the NMOS gate bars and reaches the VSS rail at both row ends. The
+thick-oxide edge then crossed the ends of the new strip (TGO.a), so the row's
+ThickGateOx now covers it (drc, blechop_core.toml).
+
+1.8 Sense capacitor plates left open
+------------------------------------
+
+The TopVia1 pads of the XCSP and XCSN top plates ended 0.2 um short of the
+Metal5 line to the SENSEP and SENSEN ports, and LVS found each top plate on
+a net of its own. The port line now starts below the via (signoff extract,
+blechop_core).
+
+1.9 Core gain read on a transient operating point
+-------------------------------------------------
+
+With the extracted core, gmin and source stepping failed at ss_cold in both
+chop states and at ff_cold in chop state 1. ngspice fell back to a transient
+operating point, in which the 1 GH loop-break inductors carry no DC, so the
+inputs sat at -0.02 V with the outputs at 1.19 V, and the bench still printed
+120.2 dB. coregain now sets ``rshunt=1e12`` as core_ac does, and its deck
+stops without a figure when the inputs miss the outputs by more than 1 mV or
+the output common mode lies more than 0.1 V from VCM. Both corners then
+converge by gmin stepping (coregain, ss_cold and ff_cold, extracted core).
+
 2. Bias and DAC
 ===============
 
