@@ -70,7 +70,7 @@ def via(x, y, low, high, ends=False):
 
 
 def pcell(name, x, y, rotation=0, mirror=False, **params):
-    cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    cell = layout.create_cell(name, "SG13_dev", params)
     trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell
@@ -195,7 +195,6 @@ class Row:
         self.sign, self.y, self.phase = sign, y, phase
         self.grid = []
         self.rail_edge = None
-        self.devices = []
 
 
 def dummy(kind, wf, l):
@@ -289,7 +288,7 @@ n_right = [
     mosfet("n", "GATEA", "PH2", "INN", 6, 0.45, 2),        # XSI4N
     mosfet("n", "GATEB", "PH1", "INN", 6, 0.45, 2),        # XSI2N
     dummy("n", 20, 8),
-    gated(Device("n", 20, 8, ["SINKP", "VSS", "SINKN"], ["G", "G"]), "VBS"),
+    gated(Device("n", 20, 8, ["SINKN", "VSS", "SINKP"], ["G", "G"]), "VBS"),
     dummy("n", 20, 8),
     mosfet("n", "GATENN", "VBNC", "SINKN", 30, 1, 2),      # XMCNN
     mosfet("n", "GATEPN", "VABN", "GATENN", 1.5, 1),       # XMABNN
@@ -311,7 +310,7 @@ n_cmfb = [
     mosfet("n", "VDD", "VCM", "CMTAIL", 4, 2),             # XMC2
 ]
 
-# mirrored right halves keep the strip order mirrored too
+# right halves mirror the strip order of their left twins
 p_right = [mirror_strips(d) if d.strips[0] != d.strips[-1] else d for d in p_right]
 n_right = [mirror_strips(d) if d.strips[0] != d.strips[-1] else d for d in n_right]
 
