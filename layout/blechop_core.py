@@ -28,7 +28,6 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 PITCH_EXTRA = 0.38          # finger pitch is l plus this
-POLY_END    = 0.18
 CUT         = 0.19
 COLUMN      = 1.2           # vertical pitch of one row's Metal3 columns
 TRACK       = 0.8           # Metal4 channel pitch
@@ -52,7 +51,7 @@ def vwire(name, x, y0, y1, width):
     rect(name, x - width / 2, y0, x + width / 2, y1)
 
 
-def via(x, y, low, high, ends=False):
+def via(x, y, low, high):
     """Via stack from metal low to metal high, pads on the metals between."""
     first, last = METALS.index(low), METALS.index(high)
     for level in range(first, last):
@@ -63,15 +62,14 @@ def via(x, y, low, high, ends=False):
             rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
             continue
         rect(cut, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    pads = range(first, last + 1) if ends else range(first + 1, last)
-    for level in pads:
+    for level in range(first + 1, last):
         if METALS[level] != "TopMetal1":
             rect(METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def pcell(name, x, y, rotation=0, mirror=False, **params):
+def pcell(name, x, y, rotation=0, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
-    trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+    trans = db.DCplxTrans(1.0, rotation, False, x, y)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell
 
