@@ -97,6 +97,20 @@ stops without a figure when the inputs miss the outputs by more than 1 mV or
 the output common mode lies more than 0.1 V from VCM. Both corners then
 converge by gmin stepping (coregain, ss_cold and ff_cold, extracted core).
 
+1.10 Asymmetric coupling in the routing channel
+-----------------------------------------------
+
+The first track order of the channel coupled each net to its neighbours on
+one side only. The extracted core gave 9.1 fF from INP to GATEB against
+2.4 fF from INN to GATEA, 10.1 fF from PH2 to CASP against 0.8 fF to CASN,
+and 20.6 fF from OUTP to GATEPN, a path that feeds one half's output into
+the other half's output gate. The tracks now run in groups that read the same
+from both ends once the halves are swapped (CASP FOLDA FOLDB CASN, GATEPP
+GATENP OUTP OUTN GATENN GATEPN, GATEA INP INN GATEB), with a VDD shield track
+between groups. Twin couplings now agree within 0.4 fF on these nets, and the
+largest remaining differences, about 2 fF, are to bias lines (signoff
+extract, blechop_core).
+
 2. Bias and DAC
 ===============
 

@@ -347,15 +347,22 @@ n_slots = slots(pair, n_left, n_right, n_bias, n_cmfb)
 # Channel tracks
 #------------------------------------------------------------------------------
 
-TRACKS = [
-    "VDD", "IB_CORE", "VBPC", "VABP", "ABPMID", "VBPT",
-    "PH1B", "PH2B", "PH1", "PH2",
-    "CASP", "CASN", "FOLDA", "FOLDB",
-    "GATEPP", "GATEPN", "OUTP", "OUTN", "GATENP", "GATENN",
-    "VABN", "ABNMID", "SINKP", "SINKN",
-    "TAIL", "GATEA", "GATEB", "INP", "INN",
-    "VBN", "VBNC", "VBS", "CMSENSE", "CMTAIL", "VCM",
+# Groups run top to bottom. Each differential group reads the same from both
+# ends once P and N (or A and B) are swapped, and a VDD shield separates the
+# groups, so that every coupling of one half has its twin in the other.
+TRACK_GROUPS = [
+    ["VDD", "IB_CORE", "VBPC", "VABP", "ABPMID", "VBPT"],
+    ["PH1B", "PH2B", "PH1", "PH2"],
+    ["CASP", "FOLDA", "FOLDB", "CASN"],
+    ["GATEPP", "GATENP", "OUTP", "OUTN", "GATENN", "GATEPN"],
+    ["SINKP", "TAIL", "SINKN"],
+    ["GATEA", "INP", "INN", "GATEB"],
+    ["VABN", "ABNMID", "VBN", "VBNC", "VBS", "CMSENSE", "CMTAIL", "VCM"],
 ]
+TRACKS = []
+for index, group in enumerate(TRACK_GROUPS):
+    TRACKS += (["SHIELD%d" % index] if index else []) + group
+SHIELDS = [net for net in TRACKS if net.startswith("SHIELD")]
 PAIRS = [("INP", "INN"), ("GATEA", "GATEB"), ("FOLDA", "FOLDB"), ("CASP", "CASN"),
          ("GATEPP", "GATEPN"), ("GATENP", "GATENN"), ("OUTP", "OUTN"), ("SINKP", "SINKN")]
 LEFT_PORTS = ["PH1", "PH1B", "PH2", "PH2B", "IB_CORE", "VCM"]
@@ -517,9 +524,10 @@ for name, (y0, y1) in (("VSS", vss_rail), ("VDD", vdd_rail)):
         x += 2.0
     label(name, "Metal2", x_min, y0, x_min + 2.0, y1)
 
-# VDD track reaches the rail beyond the last PMOS slot
+# VDD track and shields reach the rail beyond the last PMOS slot
 vdd_column = min(c for c in p_row.grid if c > p_x1 + 1.0)
-pins.append(("VDD", vdd_column, vdd_rail[0] + 0.7, p_row))
+for net in ["VDD"] + SHIELDS:
+    pins.append((net, vdd_column, vdd_rail[0] + 0.7, p_row))
 rect("Via2", vdd_column - CUT / 2, vdd_rail[0] + 0.5 - CUT / 2, vdd_column + CUT / 2, vdd_rail[0] + 0.5 + CUT / 2)
 
 # inputs rise from the bottom edge
@@ -535,6 +543,8 @@ for net, x, _ in drops:
     span.setdefault(net, []).append(x)
 for net in LEFT_PORTS:
     span[net].append(x_min)
+for net in SHIELDS:
+    span[net].append(x_min + 1.0)
 for a, b in PAIRS:
     both = span[a] + span[b]
     span[a] = span[b] = [min(both), max(both)]
