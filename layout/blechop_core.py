@@ -124,7 +124,7 @@ class Device:
         return self.x + 0.34 + index * self.pitch
 
     def draw(self, x0, row):
-        """Place with the slot starting at x0; row holds y, direction and column grid."""
+        """Draw the device in the slot of the row that starts at x0."""
         self.x = x0 + (self.width - self.active) / 2
         up = row.sign                           # +1 rail above (PMOS), -1 rail below
         base = row.y if up > 0 else row.y - self.wf
@@ -314,7 +314,7 @@ n_right = [mirror_strips(d) if d.strips[0] != d.strips[-1] else d for d in n_rig
 
 
 def slots(centre, left, right, far_left, far_right):
-    """Slot x of every device: centre on the axis, halves mirrored."""
+    """Slot x of every device, the centre one on the axis and the halves mirrored."""
     placed = [(centre, -centre.width / 2)]
     edge = -centre.width / 2
     for device in left:
@@ -412,8 +412,8 @@ rect("NWell", p_x0 - 0.5, p_row.y - 1.2, p_x1 + 0.5, vdd_rail[1] + 0.4)
 pcell("ntap1", p_x0, vdd_rail[0] + 1.0, w="%gu" % snap(p_x1 - p_x0, 0.01), l="1u")
 pcell("ptap1", n_x0, vss_rail[0] + 1.0, w="%gu" % snap(n_x1 - n_x0, 0.01), l="1u")
 
-# second substrate tie above the NMOS gates, so that short devices stay
-# within the latch-up distance; its ends run down to the VSS rail
+# A second substrate tie above the NMOS gates keeps the short devices within
+# the latch-up distance. Its ends run down to the VSS rail.
 pcell("ptap1", n_x0, n_row.y + 1.0, w="%gu" % snap(n_x1 - n_x0, 0.01), l="1u")
 for x in (n_x0 - 0.4, n_x1 + 0.4):
     vwire("Metal1", x, vss_rail[1] - 0.2, n_row.y + 1.97, 0.8)
@@ -442,7 +442,7 @@ y_top = cc_y + CC_SIDE + 2.0
 
 
 def resistor(x_left, y, length, width):
-    """Straight rppd along x; returns the centres of its left and right heads."""
+    """Straight rppd along x, returning the centres of its left and right heads."""
     pcell("rppd", x_left + length, y, rotation=90, w="%gu" % width, l="%gu" % length, b="0")
     return (x_left - 0.28, y + width / 2), (x_left + length + 0.28, y + width / 2)
 
