@@ -33,7 +33,7 @@ VINJN   injn    0       dc 0 ac 0.5 180
 CLP     outp    0       10p
 CLN     outn    0       10p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set filetype=ascii
@@ -41,7 +41,10 @@ foreach state 0 1
   alterparam state = $state
   reset
   op
-  write corepoint{$state}.raw v(outp) v(outn) v(vcm)
+
+  * the loop-break inductors hold only in a true operating point, not in
+  * ngspice's transient fallback, so the measurement checks the inputs
+  write corepoint{$state}.raw v(outp) v(outn) v(inp) v(inn) v(vcm)
   ac dec 40 1 1G
   let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
   write coregain{$state}.raw gain

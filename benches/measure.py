@@ -394,13 +394,18 @@ def bench_openloop(run):
 
 CORE_CM_TOLERANCE = 0.1      # output common mode against VCM, V
 CORE_DM_TOLERANCE = 0.01     # differential output in unity feedback, V
+CORE_FOLLOW_TOLERANCE = 1e-3 # inputs against the outputs through the loop break, V
 
 
 def core_point(run, state):
     """Refuse an operating point that is not the unity-feedback one."""
     path = f"corepoint{state}.raw"
     vectors = read_raw(os.path.join(run, path))
-    outp, outn, vcm = (float(np.real(vector(vectors, name, path)[0])) for name in ("outp", "outn", "vcm"))
+    outp, outn, inp, inn, vcm = (float(np.real(vector(vectors, name, path)[0]))
+                                 for name in ("outp", "outn", "inp", "inn", "vcm"))
+    follow = abs(inp - outn) + abs(inn - outp)
+    if follow > CORE_FOLLOW_TOLERANCE:
+        raise MeasureError(f"{path}: inputs miss the outputs by {follow * 1e3:.2f} mV, not an operating point")
     if abs((outp + outn) / 2 - vcm) > CORE_CM_TOLERANCE:
         raise MeasureError(f"{path}: output common mode {(outp + outn) / 2:.3f} V against VCM {vcm:.3f} V")
     if abs(outp - outn) > CORE_DM_TOLERANCE:

@@ -471,9 +471,12 @@ def test_openloop_without_gain_vector_fails(tmp_path):
     assert measure.main(["openloop", str(tmp_path)]) == 1
 
 
-def write_core(folder, state, gain, outp=1.66, outn=1.66, vcm=1.65):
+def write_core(folder, state, gain, outp=1.66, outn=1.66, vcm=1.65, inp=None, inn=None):
+    inp = outn if inp is None else inp
+    inn = outp if inn is None else inn
     write_raw(os.path.join(folder, f"corepoint{state}.raw"),
-              {"v(outp)": np.array([outp]), "v(outn)": np.array([outn]), "v(vcm)": np.array([vcm])},
+              {"v(outp)": np.array([outp]), "v(outn)": np.array([outn]), "v(inp)": np.array([inp]),
+               "v(inn)": np.array([inn]), "v(vcm)": np.array([vcm])},
               plot="Operating Point")
     frequency, loop = two_pole_loop(gain, 10.0, 1e9)
     write_raw(os.path.join(folder, f"coregain{state}.raw"),
@@ -495,7 +498,8 @@ def test_core_gain_in_either_order(tmp_path, gains):
         assert ugf == pytest.approx(gain * 10.0 / 1e6, rel=0.05)
 
 
-@pytest.mark.parametrize("point", [dict(outp=1.9, outn=1.9), dict(outp=1.70, outn=1.62)])
+@pytest.mark.parametrize("point", [dict(outp=1.9, outn=1.9), dict(outp=1.70, outn=1.62),
+                                   dict(inp=-0.02), dict(inn=1.662)])
 def test_core_gain_refuses_a_wrong_point(tmp_path, point):
     for state in (0, 1):
         write_core(tmp_path, state, 1e5, **point)
