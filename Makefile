@@ -12,7 +12,7 @@ CORNER    ?= tt
 # shortest bench of each block, the start-up and the whole-circuit rows
 # that the crossings test, at each crossing
 CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := bias_block dac_block release startup core_ac loop clkgen_block holdtiming function
+CROSSING_BENCHES := bias_block dac_block release startup coregain loop clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
 .PHONY: sim bench test measure-tests signoff times pending crossings devices layout layout-plot clean
@@ -73,7 +73,7 @@ test: measure-tests layout
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # outside CI: results are recorded in doc/crossings.rst
-crossings: | build
+crossings: layout | build
 	rm -rf build/crossings build/crossings.log
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench $$corner"; done; done | \

@@ -14,7 +14,7 @@ VINN    sump    cinn  0
 VSENP   outp    sensp 0
 VSENN   outn    sensn 0
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14
 .control
 set filetype=ascii
 

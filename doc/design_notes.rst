@@ -595,6 +595,8 @@ Each change alone converged. With the supply ramped over 1 us by optran the
 loop and noise benches still stopped at ff_cold, and without ``cshunt`` the
 loop bench stopped at tt and ff_cold and the common-mode loop at tt. With
 ``cshunt=1e-14`` the loop, cmloop and noise benches gave figures at the four
-corners (loop margin 80.66 deg at tt, against 81.04 deg with 1 fF). The
-static benches now use 10 fF, which is below the wiring capacitance that the
-extraction puts on most of the core's nets.
+corners (loop margin 80.66 deg at tt, against 81.04 deg with 1 fF). With
+the extracted core in place the startup bench stopped the same way at tt
+with 1 fF and ran at the four corners with 10 fF. The static benches and
+the startup bench now use 10 fF, which is below the wiring capacitance that
+the extraction puts on most of the core's nets.
