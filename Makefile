@@ -51,7 +51,7 @@ devices:
 	$(SIGNOFF) sim $(CONFIG) devices --corner ff_cold
 	$(PYTHON) benches/device_voltages.py $(DEVICES_RUN) doc/device_voltages.rst
 
-measure-tests:
+measure-tests: layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -66,7 +66,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: measure-tests layout
+test: measure-tests
 	$(SIGNOFF) run $(CORE_CONFIG); status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory times || status=1; \

@@ -9,13 +9,15 @@ from conftest import CASES, ROOT
 
 
 def project_copy(folder):
-    """A copy of the project to patch. layout/ comes along once it exists, so
-    the benches run on the view that signoff/blechop.toml names (the
-    extracted core where a layout key is given, otherwise the schematic)."""
+    """A copy of the project to patch. The benches run on the view that
+    signoff/blechop.toml names: the extracted core, so the drawn core's GDS
+    (make layout, which make measure-tests runs first) comes along and the
+    copy extracts it again. A missing GDS fails the test."""
     for part in ("circuit", "benches", "signoff", "layout"):
-        source = os.path.join(ROOT, part)
-        if os.path.isdir(source):
-            shutil.copytree(source, os.path.join(folder, part))
+        shutil.copytree(os.path.join(ROOT, part), os.path.join(folder, part))
+    gds = os.path.join(ROOT, "build", "gds")
+    assert os.path.isfile(os.path.join(gds, "blechop_core.gds")), "no build/gds/blechop_core.gds: run make layout"
+    shutil.copytree(gds, os.path.join(folder, "build", "gds"))
     return folder
 
 
