@@ -6,8 +6,6 @@
 * runs "optran 0 0 0 20n 40u 0" before its transient. The operating point
 * comes from that power-up transient at full supply with CLK idle. It must
 * last at least twice the latest BIAS_RDY release over corners and crossings.
-* The code latch and level shifters start at code 0 from the .ic below, and
-* the first HOLD pulse loads the bench's code through the latch's own path.
 
 .include circuit/blechop.spice
 
@@ -37,10 +35,15 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-* 2.7 V stands for the high level at every corner
-.ic v(xip.xopen.xdac.up_q)=0 v(xip.xopen.xdac.up_qb)=2.7 v(xip.xopen.xdac.dn_q)=0 v(xip.xopen.xdac.dn_qb)=2.7
-.ic v(xip.xopen.xdac.up_a)=2.7 v(xip.xopen.xdac.up_b)=0 v(xip.xopen.xdac.up_d)=0
-.ic v(xip.xopen.xdac.dn_a)=2.7 v(xip.xopen.xdac.dn_b)=0 v(xip.xopen.xdac.dn_d)=0
+* Every bench holds UP and DN high through the power-up, which is code 0, and
+* the latch starts holding both. The level shifters start at 0 V, which is
+* their state with the input high, so a latch that opens during the power-up
+* loads both codes again. A start with both inputs low let one tt mismatch
+* seed power up at code +1, and a start that also set the shifters stopped
+* another seed's power-up (design notes 4.16 and 4.18). The first HOLD pulse
+* loads the bench's own code through the latch's path. 2.7 V stands for the
+* high level at every corner.
+.ic v(xip.xopen.xdac.up_q)=2.7 v(xip.xopen.xdac.up_qb)=0 v(xip.xopen.xdac.dn_q)=2.7 v(xip.xopen.xdac.dn_qb)=0
 
 * probes for the measurement, not connected to the circuit
 BVOUT   vout    0  V=v(outp)-v(outn)

@@ -10,8 +10,9 @@ blechop function bench: step from code 0 to +1, clocked, chopping on
 
 * chopping from the second clock, code +1 after zero_clocks
 VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
-VUP     up_s    0  PWL(0 0 {first+zero_clocks*period+skew} 0 {first+zero_clocks*period+skew+1n} {vdig})
-VDN     dn_s    0  0
+VUP     up_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0
++                      {first+zero_clocks*period+skew} 0 {first+zero_clocks*period+skew+1n} {vdig})
+VDN     dn_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0)
 
 * segment labels for the measurement, not connected to the circuit; each
 * changes an eighth of a period before its CLK edge, away from the breakpoints

@@ -284,7 +284,8 @@ def static_points(run):
 
 FUNCTION_CLOCKS = 16
 OFFSET_CLOCKS = 16
-PATTERN_CLOCKS = 64
+OFFSET_DRIFT = 5e-6      # greatest difference of the window's two halves, V
+PATTERN_CLOCKS = 32
 STEPMATCH_CLOCKS = 8
 
 
@@ -360,8 +361,16 @@ def bench_stepmatch(run):
 
 def bench_offset(run):
     vectors, time, edges = tran(run)
-    mean = segment_mean(time, vector(vectors, "vout"), vector(vectors, "mark"), edges, 1, OFFSET_CLOCKS)
-    return [("vos_mv", abs(mean) * 1e3)]
+    vout = vector(vectors, "vout")
+    start, stop = segment_window(time, vector(vectors, "mark"), edges, 1, OFFSET_CLOCKS)
+    middle = edges[np.argmin(np.abs(edges - 0.5 * (start + stop)))]
+    drift = window_mean(time, vout, middle, stop) - window_mean(time, vout, start, middle)
+    print(f"drift_uv = {drift * 1e6:.6g}")
+
+    # A start off code 0 or a slow line still shows as a drift inside the window.
+    if abs(drift) > OFFSET_DRIFT:
+        raise MeasureError(f"the output moves by {drift * 1e6:.3g} uV across the window")
+    return [("vos_mv", abs(window_mean(time, vout, start, stop)) * 1e3)]
 
 
 def loop_sweep(run, state, name):

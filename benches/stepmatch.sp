@@ -18,10 +18,10 @@ blechop stepmatch bench: test sequence 0, +1, 0, -1 with chopping on
 
 * logic inputs
 VEN     en_s    0  PWL(0 0 {first+lead*period+skew} 0 {first+lead*period+skew+1n} {vdig})
-VUP     up_s    0  PWL(0 0
+VUP     up_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0
 +                      {first+(lead+1*hold)*period+skew} 0 {first+(lead+1*hold)*period+skew+1n} {vdig}
 +                      {first+(lead+2*hold)*period+skew} {vdig} {first+(lead+2*hold)*period+skew+1n} 0)
-VDN     dn_s    0  PWL(0 0 {first+skew} 0 {first+skew+1n} {vdig}
+VDN     dn_s    0  PWL(0 {vdig}
 +                      {first+lead*period+skew} {vdig} {first+lead*period+skew+1n} 0
 +                      {first+(lead+3*hold)*period+skew} 0 {first+(lead+3*hold)*period+skew+1n} {vdig}
 +                      {first+(lead+4*hold)*period+skew} {vdig} {first+(lead+4*hold)*period+skew+1n} 0)
@@ -37,8 +37,9 @@ VMARK   mark    0  PWL(0 0
 +                      {first+(lead+4*hold)*period-period/8} 4 {first+(lead+4*hold)*period-period/8+1n} 0)
 
 .tran 0.5n {first+(lead+4*hold+tail)*period}
-* reltol 1e-3 moved the tt step by 0.07 % against 1e-4 and ran 1.8 times faster
-.option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-15
+* At reltol 1e-3 the transient stopped at ff_cold on "timestep too small"
+* (design notes 4.17).
+.option method=gear reltol=1e-4 rshunt=1e13 cshunt=1e-15
 .control
 optran 0 0 0 20n 40u 0
 save clk mark vout supply ready rdyb nline pline

@@ -415,7 +415,7 @@ that follows it.
 The offset bench settled for 32 clocks and averaged 32, and the stepmatch
 bench ran 22 lead clocks and the chopping-off half of the test sequence,
 which no row reads. The offset bench now averages the last 16 clocks after
-40 clocks of settling (note 4.16), and the stepmatch bench runs the last
+16 clocks of settling (notes 4.16 and 4.19), and the stepmatch bench runs the last
 hold of the chopping-off half and the whole chopping-on half (162 clocks in
 all).
 
@@ -539,3 +539,64 @@ power-up transient of three other seeds (ff_cold samples 2 and 3, tt sample
 6). The offset bench therefore settles for 40 clocks (6.25 us, 7.8 time
 constants) before its 16-clock window. The figure of tt sample 5 still
 holds the tail of its start, about 0.3 mV by the time constant.
+
+4.17 Pattern and stepmatch stopped at ff_cold
+---------------------------------------------
+
+In the CI run of commit 075381c the pattern and stepmatch benches stopped at
+ff_cold on "timestep too small" at node clk, and both stops came back on the
+schematic of commit 03caf26 (pattern 0.43 us into its transient, about 1 ns
+after a falling CLK edge, stepmatch 13.4 us in). Each time a time point
+failed after the step had grown back following an edge, and every shorter
+retry failed too until the step reached 6e-22 s. The kit's MOS models run
+through OSDI, whose load evaluates them at the last Newton iterate, so a
+retry most likely starts from the failed solution. The node shunt
+capacitance was not the cause, because without it the pattern bench still
+stopped (5.1 us and 2.7 us into its two runs). With abstol 1e-10 and chgtol
+1e-15, or with rshunt 1e12, the pattern transient stopped at its first time
+point, and with 40 Newton iterations a time point (itl4) the stepmatch bench
+still stopped at 12.3 us. At reltol 1e-4, the first cut's setting, both ran
+through at ff_cold at about twice the CPU time of 1e-3, and both benches now
+run at 1e-4 (pattern and stepmatch, ff_cold).
+
+4.18 Power-up at code 0 with both inputs high
+---------------------------------------------
+
+Note 4.16 kept the offset bench settling for 40 clocks because tt mismatch
+sample 5 powered up at code +1. The clocked benches now hold UP and DN high
+through the power-up, which is code 0, and the latch starts holding both by
+``.ic``. The level shifters are left to start at 0 V, which is their state
+with the input high, so a latch that HOLD opens during the power-up loads
+code 0 again. With the shifters also set by ``.ic`` the power-up of tt
+sample 2 stopped ("Transient op failed"), and with the default abstol and
+chgtol so did that of samples 1 and 2. The first HOLD pulse loads each
+bench's own code through the latch's path. Every tt sample that powered up
+reached its first clock within 1.7 mV of zero output, and sample 5 reads
+5.0 uV. Sample 6 now stops in its power-up instead, and with an optran step
+of 10 ns all six tt samples stopped there, with 50 ns five of six. That
+sample stays open (offset, tt).
+
+4.19 Offset and pattern bench lengths
+-------------------------------------
+
+With the start at code 0 the offset figure settles within a few clocks. The
+table compares the 16-clock window after 48 clocks of settling with the
+bench's window after 16 (offset, tt, both with the code 0 start). The bench
+now runs 34 clocks in place of 58, 2.2 minutes a tt run against 4.6 for the
+comparison run, and refuses a figure when the means of the window's two
+halves differ by more than 5 uV, as a start at code +1 or a slow line
+would show.
+
+======  ================  ================
+sample  48 clocks (mV)    16 clocks (mV)
+======  ================  ================
+1       0.24444           0.24413
+3       0.06202           0.06219
+4       0.36371           0.36318
+5       0.00503           0.00503
+======  ================  ================
+
+The pattern bench averages 32 clocks after its 36 clocks of settling in
+place of 64. Over one ff_cold run at reltol 1e-4 the error read 0.01798 %
+with the shorter window against 0.01787 %, and the bench ran in 15.8 minutes
+at ff_cold against 20.4 (pattern, ff_cold).

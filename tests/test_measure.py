@@ -315,6 +315,32 @@ def test_offset_is_mean_over_whole_clocks(tmp_path):
     assert run_bench(tmp_path, "offset", run)["vos_mv"] == pytest.approx(0.8, rel=1e-6)
 
 
+def offset_ramp(slope_per_clock):
+    run = clocked_run([-0.0008], 40, ripple=0.05)
+    run["vout"] = run["vout"] + slope_per_clock * run["time"] / PERIOD
+    return run
+
+
+@pytest.mark.parametrize("slope", [0.5e-6, -0.5e-6])
+def test_offset_drift_is_difference_of_halves(tmp_path, capsys, slope):
+    figures = run_bench(tmp_path, "offset", offset_ramp(slope))
+    assert f"drift_uv = {slope * 8e6:g}\n" in capsys.readouterr().out
+    assert figures["vos_mv"] == pytest.approx(0.8 - slope * 32e3, abs=2e-5)
+
+
+@pytest.mark.parametrize("slope", [1e-6, -1e-6])
+def test_offset_still_settling_gives_no_figure(tmp_path, slope):
+    with pytest.raises(measure.MeasureError, match="moves by"):
+        run_bench(tmp_path, "offset", offset_ramp(slope))
+
+
+def test_offset_start_off_code_zero_gives_no_figure(tmp_path):
+    run = clocked_run([0.0003], 40)
+    run["vout"] = run["vout"] + 1.1 * np.exp(-run["time"] / 0.8e-6)
+    with pytest.raises(measure.MeasureError, match="moves by"):
+        run_bench(tmp_path, "offset", run)
+
+
 # ------------------------------------------------------------------------------
 # Static operating point
 # ------------------------------------------------------------------------------
