@@ -26,7 +26,7 @@ build:
 	mkdir -p build
 
 # the drawn core, from its klayout.db script
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS            := build/gds/blechop_core.gds
 
@@ -59,8 +59,8 @@ signoff: layout
 
 # run time of every bench of the last whole run
 times:
-	@echo "== run time of each bench, build/signoff/blechop"
-	@$(PYTHON) benches/run_times.py build/signoff/blechop
+	@echo "== run time of each bench, build/signoff/blechop_core and build/signoff/blechop"
+	@$(PYTHON) benches/run_times.py build/signoff/blechop_core build/signoff/blechop
 
 pending:
 	@echo "== signoff/pending"

@@ -23,7 +23,9 @@ VMARK   mark    0  PWL(0 0 {first-period/8} 0 {first-period/8+1n} 1
 
 .tran 0.5n {first+(zero_clocks+plus_clocks+2)*period}
 * reltol 1e-3 moved the tt step by 0.07 % against 1e-4 and ran 1.8 times faster
-.option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-15
+* 10 fF node shunts: with 1 fF and the extracted core the power-up stopped
+* at ff_cold (design notes 4.21)
+.option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-14
 .control
 optran 0 0 0 20n 40u 0
 save clk mark vout supply ready rdyb nline pline vdd vdig i(vvdd) i(vvdig)

@@ -26,7 +26,9 @@ VMARK   mark    0  PWL(0 0 {first+period-period/8} 0 {first+period-period/8+1n} 
 * ss_cold stopped on "timestep too small" with the defaults, and tt samples
 * 1 and 2 did so with the code 0 start. The runs of that start were made
 * with itl4 40 (design notes 4.19).
-.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15 itl4=40 rshunt=1e13 cshunt=1e-15
+* 10 fF node shunts, as in the other benches; ff_cold sample 5 still stops
+* in its power-up (design notes 4.21, signoff/pending).
+.option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15 itl4=40 rshunt=1e13 cshunt=1e-14
 .control
 optran 0 0 0 20n 40u 0
 save clk mark vout supply ready rdyb nline pline

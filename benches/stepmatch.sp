@@ -39,7 +39,9 @@ VMARK   mark    0  PWL(0 0
 .tran 0.5n {first+(lead+4*hold+tail)*period}
 * At reltol 1e-3 the transient stopped at ff_cold on "timestep too small"
 * (design notes 4.18).
-.option method=gear reltol=1e-4 rshunt=1e13 cshunt=1e-15
+* 10 fF node shunts, as in the static benches: with 1 fF and the extracted
+* core the power-up stopped at ff_cold (design notes 4.21)
+.option method=gear reltol=1e-4 rshunt=1e13 cshunt=1e-14
 .control
 optran 0 0 0 20n 40u 0
 save clk mark vout supply ready rdyb nline pline

@@ -661,3 +661,33 @@ The pattern bench averages 32 clocks after its 36 clocks of settling in
 place of 64. Over one ff_cold run at reltol 1e-4 the error read 0.01798 %
 with the shorter window against 0.01787 %, and the bench ran in 15.8 minutes
 at ff_cold against 20.4 (pattern, ff_cold).
+
+4.21 Clocked power-up with the extracted core
+---------------------------------------------
+
+With the extracted core in place and 1 fF node shunts, the clocked benches
+stopped in their power-up transients ("Transient op failed, timestep too
+small"): function, pattern and stepmatch at ff_cold, and offset at tt
+sample 3 and ff_cold samples 3, 4 and 6 (signoff run of the merged clocked
+benches, 35.7 minutes). The function bench of the commit before that merge
+stopped at ff_cold the same way, so the code 0 start was not the cause.
+With 10 fF node shunts, as in the static benches (note 4.17), function,
+pattern and stepmatch ran at ff_cold (step 1.1885 V, pattern error
+0.0236 %, step match 0.0001 %) and the offset bench ran all six tt samples
+(at most 0.395 mV), but ff_cold sample 5 still stopped. Three attempts at
+that sample, all at ff_cold over the six samples: 10 fF with the default
+abstol, chgtol and itl4 (sample 3 stopped instead), 10 fF with the loosened
+tolerances (sample 5 stopped), and 100 fF with the loosened tolerances (all
+six ran, at most 0.447 mV). 100 fF on every node is more than the
+extraction puts on the switch and clock nets and moves their edges, so the
+bench keeps 10 fF and the offset row stays open in signoff/pending with
+that stop.
+
+The 10 fF shunts are not free: at tt the function bench's step reads
+1.0139 V with them against 1.0330 V with 1 fF (function, tt, extracted
+core), and the supply power 2.088 mW against 2.058 mW. Every node of the
+undrawn blocks, the clock generator's included, carries the 10 fF, and the
+step depends on the HOLD width; which node moves it was not looked for.
+The datasheet's clocked figures are given with the 10 fF shunts, and the
+clocked rows wait for the drawn and extracted clock generator to replace
+them with its own wiring.
