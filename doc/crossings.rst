@@ -20,43 +20,37 @@ ff_hot_wcs     ff       3.6 V  105 C  wcs                 1.32 V
 ==========
 
 Every figure below was printed by ``signoff sim benches/crossings.toml BENCH
---corner CROSSING`` on the circuits of this landing unless the note says
-otherwise. A whole ``make crossings`` was not run on the final circuits, so
-the benches without a figure here were not run there.
+--corner CROSSING --out build/crossings/BENCH_CROSSING`` with the drawn core
+extracted (the [[cell]] layout key of benches/crossings.toml) and the other
+blocks on their schematics, on the circuits of commit fb205b3, which the
+later commits leave unchanged. The loop, core gain and start-up benches ran
+with 10 fF node shunts. The function bench was not run at the crossings
+with the extracted core (row "function step").
 
 ===============================  ============  ============  ============  ==========================
-Figure                           ff_hot_low    ss_cold_bcs   ff_hot_wcs    Note
+Figure                           ff_hot_low    ss_cold_bcs   ff_hot_wcs    Bench
 ===============================  ============  ============  ============  ==========================
-loop phase margin                71.1 deg      63.8 deg      81.0 deg      a
-core_ac loop phase margin        --            63.2 deg      --            b
-function step                    1.139 V       --            --            c
-start-up settling                11.0 us       9.1 us        18.5 us       d
-BIAS_RDY release (latest ramp)   11.2 us       9.3 us        18.7 us       d
-DAC least VDS - VDSAT            188.8 mV      155.5 mV      143.8 mV      d
-HOLD width                       18.96 ns      15.17 ns      27.60 ns      e
-HOLD falls after new phase       10.74 ns      6.75 ns       18.86 ns      e
-HOLD alternation                 at most 0.71 ps                           e
+loop phase margin                70.3 deg      62.5 deg      80.4 deg      loop
+core open-loop gain              113.83 dB     119.91 dB     115.94 dB     coregain
+core alone, unity-gain margin    64.3 deg      49.2 deg      80.0 deg      coregain (not a row)
+function step                    not run       not run       not run       function
+start-up settling                11.22 us      9.33 us       18.86 us      startup
+BIAS_RDY release (step ramp)     11.16 us      9.30 us       18.66 us      release
+DAC least VDS - VDSAT            189 mV        156 mV        144 mV        dac_block
+HOLD width                       18.98 ns      15.18 ns      27.61 ns      holdtiming
+HOLD falls after new phase       8.84 ns       6.32 ns       17.94 ns      holdtiming
+HOLD alternation                 0.013 ps      0.74 ps       0.050 ps      holdtiming
 ===============================  ============  ============  ============  ==========================
 
-Notes:
-
-a. Static frame with rshunt 1e12 and without the 1 fF node shunts that the
-   landed frame adds (design notes 4.13).
-b. Core alone, after the nulling resistors were raised to 3.5 kOhm (design
-   notes 1.6). Before, it read 51.6 deg.
-c. Clocked function bench before its clock-buffer and shunt changes.
-d. Bias and DAC of this landing with the core's earlier 2.5 kOhm nulling
-   resistors (startup, release and dacmatch benches).
-e. Clock generator with a delay chain of MIM-loaded short devices that was
-   taken out again (design notes 3.4). The HOLD width comes from the
-   one-shot, which that change did not touch, but the placement after the
-   new phase does depend on the delay chain.
+The core gain bench closes the core alone in unity feedback with 10 pF
+loads; its margin there is not the loop's (the loop bench's 62.5 deg at
+ss_cold_bcs is the row's figure) and no row binds it.
 
 2. Misses
 =========
 
 The HOLD width leaves its 16 to 26 ns rows at ss_cold_bcs and ff_hot_wcs,
 and HOLD falls less than 8 ns after the new phase at ss_cold_bcs (design
-notes 3.6). signoff/pending lists it as hold_width_crossings. The step
-stays within the main_function range at both, because the hold factor
-moves it by less than 6 %. No other figure above misses a row.
+notes 3.6). signoff/pending lists it as hold_width_crossings. No other
+figure above misses a row. The function bench at the three crossings with
+the extracted core is listed in signoff/pending as function_crossings.

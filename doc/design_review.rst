@@ -100,20 +100,24 @@ it. Where the covering run is still pending, signoff/pending lists it.
      - At 3.6 V every rail-to-rail gate exceeds the kit's 3.3 V VGS.
      - minor
      - Recorded in the datasheet with the devices above 3.3 V at ff_cold.
-     - pending: the listing from the ff_cold operating point
+     - make devices (doc/device_voltages.rst); the devices kicked past the
+       rails stay in signoff/pending (clkgen_device_voltages,
+       dac_device_voltages)
    * - DR12
      - The kit's mismatch has no gradient, so a broken common centroid moves
        no figure.
      - minor
      - The layout fault is a wiring slip that LVS or the extracted loop
        margin catches.
-     - pending: layout fault
+     - signoff/blechop_core.toml [[fault]] tests/faults/layout_wiring_slip.patch,
+       caught by LVS
    * - DR13
      - step_match runs without mismatch and then shows settling residue
        only.
      - minor
      - A DC bench of the DAC cells with fixed seeds.
-     - pending: DAC matching bench
+     - dac_step_match and dac_headroom rows (benches/dacmatch.sp, six
+       fixed seeds at each corner)
    * - DR14
      - The hold sawtooth is 2.5 % of the step peak to peak, so a strobed
        sample is off.
@@ -236,7 +240,9 @@ failing case with the change made and the row, test or run that covers it.
      - minor
      - Circuit faults go into blocks still schematic, or into both the
        core's schematic and its layout script.
-     - pending: faults come with the layout
+     - signoff/blechop.toml [[fault]] tests/faults/hold_resistor_slip.patch
+       (clock generator, still schematic), caught by hold_width_min; the
+       layout slip of DR12 is caught by LVS
    * - R10
      - The model's noise from the core alone misses the DAC, and the
        XSPICE bridges default to 1.0 V levels.

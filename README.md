@@ -30,45 +30,57 @@ that window.
 
 The table gives every row with its worst figure at each corner (tt at
 3.3 V and 27 C; ss_hot and ss_cold at 2.7 V, 105 C and -40 C; ff_cold at
-3.6 V and -40 C). All figures come from one whole
-`signoff run signoff/blechop.toml`, made by `make test` in the CI run of
-commit 075381c on a clean clone, on the schematic with estimated wire loads. No
-block is drawn yet, so no figure is extracted. The last rows are the
-project's own. Rows that are not met or not built are listed, with their
-reasons, in [signoff/pending](signoff/pending). At ff_cold the pattern and stepmatch
-benches stopped in their transients ("timestep too small"), so those rows
-stand in signoff/pending.
+3.6 V and -40 C). All figures come from the CI run of commit c0254c8 on a
+clean clone (`make test`): `signoff run signoff/blechop_core.toml`, which
+printed SIGNOFF PASS (zero DRC errors in the kit's KLayout deck, an LVS
+match, and the core gain row on the extracted core), and `signoff run
+signoff/blechop.toml`, which printed SIGNOFF OPEN. In the whole-circuit
+benches the core is the extracted one (wiring capacitance, parasitics "c")
+and the bias, DAC, clock generator and feedback network are schematics;
+signoff prints "met on the schematic" for these rows because those four
+blocks are not drawn. The last column says what each bench simulates. The
+benches put 10 fF from every node to ground for convergence, which lowers
+the tt step from 1.033 V to 1.014 V (design notes 4.21). Rows that are not
+met or not built are listed, with their reasons, in
+[signoff/pending](signoff/pending): at ff_cold the offset bench's mismatch
+sample 5 stopped in its power-up, so the offset row is open.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | view |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | simulated |
 |---|---|---|---|---|---|---|
-| step, tt (main_function_typ) | 1.00 to 1.10 V | 1.033 V | - | - | - | schematic |
-| step (main_function) | 0.60 to 1.60 V | 1.033 V | 0.921 | 1.011 | 1.206 | schematic |
-| supply power (power) | at most 4 mW (tt) | 2.06 mW | - | - | - | schematic |
-| loop phase margin (loop_pm) | at least 50 deg | 80.8 deg | 73.8 | 77.4 | 83.6 | schematic |
-| common-mode loop phase margin (cmfb_pm) | at least 45 deg | 69.5 deg | 68.4 | 70.1 | 69.1 | schematic |
-| output noise (noise) | at most 16 uVrms | 10.64 uVrms | 12.95 | 9.29 | 9.35 | schematic |
-| residual offset, worst of 6 seeds (offset) | at most 1.5 mV | 0.365 mV | 0.376 | 0.388 | 0.363 | schematic |
-| pattern error (pattern) | at most 0.2 % | 0.021 % | 0.036 | 0.022 | stopped | schematic |
-| step match (step_match) | at most 2 % | 0.001 % | 0.001 | 0.001 | stopped | schematic |
-| test-mode step (step_reported) | reported | 1.033 V | 0.923 | 1.013 | stopped | schematic |
-| start-up settling (startup) | at most 20 us | 13.3 us | 18.6 | 15.0 | 9.1 | schematic |
-| open-loop gain (stretch) (open_loop_gain) | at least 70 dB | 103.6 dB | 97.4 | 103.3 | 106.1 | schematic |
-| DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.158 % | 0.145 | 0.176 | 0.165 | schematic |
-| DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 146 mV | 155 | 121 | 141 | schematic |
-| HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | schematic |
-| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | schematic |
-| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | schematic |
-| chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.47 | 6.32 | 4.00 | schematic |
-| chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | schematic |
-| old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | schematic |
-| HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | schematic |
-| HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | schematic |
+| step, tt (main_function_typ) | 1.00 to 1.10 V | 1.014 V | - | - | - | whole, core extracted |
+| step (main_function) | 0.60 to 1.60 V | 1.014 V | 0.896 | 0.989 | 1.189 | whole, core extracted |
+| supply power (power) | at most 4 mW (tt) | 2.09 mW | - | - | - | whole, core extracted |
+| loop phase margin (loop_pm) | at least 50 deg | 80.1 deg | 73.1 | 76.6 | 82.9 | whole, core extracted |
+| common-mode loop phase margin (cmfb_pm) | at least 45 deg | 70.2 deg | 67.8 | 71.5 | 71.7 | whole, core extracted |
+| output noise (noise) | at most 16 uVrms | 10.64 uVrms | 12.95 | 9.28 | 9.35 | whole, core extracted |
+| residual offset, worst of 6 seeds (offset) | at most 1.5 mV | 0.395 mV | 0.415 | 0.414 | 0.386 (5 of 6; sample 5 stopped) | whole, core extracted |
+| pattern error (pattern) | at most 0.2 % | 0.025 % | 0.039 | 0.024 | 0.024 | whole, core extracted |
+| step match (step_match) | at most 2 % | 0.0006 % | 0.0026 | 0.0013 | 0.0001 | whole, core extracted |
+| test-mode step (step_reported) | reported | 1.014 V | 0.897 | 0.991 | 1.188 | whole, core extracted |
+| start-up settling (startup) | at most 20 us | 13.5 us | 18.9 | 15.2 | 9.3 | whole, core extracted |
+| open-loop gain (stretch) (open_loop_gain) | at least 70 dB | 103.6 dB | 97.4 | 103.3 | 106.1 | whole, core extracted |
+| core open-loop gain (core_gain, blechop_core) | at least 70 dB | 120.2 dB | 114.8 | 120.2 | 120.8 | core alone, extracted |
+| DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.158 % | 0.145 | 0.176 | 0.165 | DAC, schematic |
+| DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 146 mV | 155 | 121 | 141 | DAC, schematic |
+| HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | clock generator, schematic |
+| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
+| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
+| chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
+| chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
+| old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | clock generator, schematic |
+| HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | clock generator, schematic |
+| HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | clock generator, schematic |
 | model_agreement, model_snr (stretch) | at most 2 %, at least 95 dB | not built | | | | |
 | logic_bench, logic_reset, flow rows | see the specification | not built | | | | |
 
 The step_match row is met with codes driven from the bench. It stays open
 in signoff/pending until the test-mode controller drives them. The corner
 crossings are recorded in [doc/crossings.rst](doc/crossings.rst).
+
+The drawn core (layout/blechop_core.py, 282.0 um by 193.2 um) is pictured
+below; doc/datasheet.rst section 6 describes its matching.
+
+![drawn core](doc/plots/blechop_core_layout.png)
 
 ## 3. Ports
 
@@ -87,7 +99,8 @@ The top level, circuit/blechop.spice, has these ports.
 ## 4. Tools and commands
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest, GNU make and patch, and `signoff`, the
+Python 3 with numpy and pytest, KLayout's Python module klayout.db
+(`$PYTHON_EXE`, else `python3`), GNU make and patch, and `signoff`, the
 project's sign-off command, which must be installed. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list.
@@ -98,13 +111,15 @@ A fresh machine needs two commands: `make sim` runs the main job and
 | command | what it does |
 |---|---|
 | `make sim` | runs the function bench at tt and prints the step and the supply power |
-| `make test` | runs the measurement tests, then `signoff run signoff/blechop.toml`, then prints each bench's run time and signoff/pending |
+| `make test` | builds the drawn core (`make layout`), runs the measurement and bench tests, then `signoff run signoff/blechop_core.toml` (DRC, LVS and the core gain row on the extracted core) and `signoff run signoff/blechop.toml` (every row, with the core extracted), then prints each bench's run time and signoff/pending |
+| `make layout` | writes build/gds/blechop_core.gds from layout/blechop_core.py (klayout.db and the kit's PCells); GDS is never committed |
+| `make layout-plot` | draws doc/plots/blechop_core_layout.png from that GDS |
 | `make bench BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make crossings` | runs the block, start-up, loop, hold-timing and function benches at the three corner crossings of benches/crossings.toml, outside CI (doc/crossings.rst) |
 | `make devices` | lists the largest VGS, VDS and VGD of every device at ff_cold, clocked, into doc/device_voltages.rst, outside CI |
 
-A whole `make test` took 31.7 minutes of wall time and 235 CPU minutes on 8 cores in the CI run of commit 075381c (its simulations ran 233.7 minutes, from `make times`), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
-`.ci/run` installs the packages and calls `make test`.
+A whole `make test` took 39.3 minutes of wall time and 283 CPU minutes on 8 cores in the CI run of commit c0254c8 (its simulations ran 275 minutes, from `make times`: offset 75.8, stepmatch 68.4, pattern 67.7), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
+`.ci/run` installs the packages, checks for the tools and the klayout module, and calls `make test`.
 
 ## 5. Files
 
@@ -112,6 +127,7 @@ A whole `make test` took 31.7 minutes of wall time and 235 CPU minutes on 8 core
 |---|---|
 | circuit/ | one subcircuit a file: blechop_bias, blechop_dac, blechop_core, blechop_clkgen, blechop_fb, and the top level blechop with its open variant blechop_open for the static benches |
 | benches/ | ngspice decks for every row, the block benches, the crossings configuration, measure.py, which computes the figures, and run_times.py |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | measurement tests with their cases |
+| layout/ | blechop_core.py, the klayout.db script that draws the core, and plot_layout.py, which draws its picture |
+| signoff/ | the two configurations (blechop_core for the drawn core alone, blechop for the whole circuit), the locked limits and the pending list |
+| tests/ | measurement and bench tests with their cases, and the planted faults (tests/faults) that the configurations apply to a copy |
 | doc/ | datasheet.rst, design_review.rst (plan review), design_notes.rst (failures met and their fixes), crossings.rst and device_voltages.rst |
