@@ -33,7 +33,6 @@ GDS            := build/gds/blechop_core.gds
 layout: $(GDS)
 
 $(GDS): layout/blechop_core.py
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "no python with the klayout module: set PYTHON_EXE"; exit 1; }
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/blechop_core.py $@
 
