@@ -2,7 +2,7 @@
 * clocked.inc   whole circuit at full supply, clocked after power-up
 *------------------------------------------------------------------------------
 
-* Each bench sets the sources en_s, up_s and dn_s and its segment labels, and
+* Each bench drives en_s, sel_s, up_s and dn_s and sets its segment labels, and
 * runs "optran 0 0 0 20n 40u 0" before its transient. The operating point
 * comes from that power-up transient at full supply with CLK idle. It must
 * last at least twice the latest BIAS_RDY release over corners and crossings.
@@ -20,7 +20,6 @@ VHALF   half    0  {vdd/2}
 
 * logic inputs, 500 Ohm and 1 ns edges
 VCLK    clk_s   0  PULSE(0 {vdig} {first} 1n 1n {period/2-1n} {period})
-VSEL    sel_s   0  0
 RCLK    clk_s   clk      500
 REN     en_s    chop_en  500
 RSEL    sel_s   chop_sel 500

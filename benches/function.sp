@@ -9,6 +9,7 @@ blechop function bench: step from code 0 to +1, clocked, chopping on
 .param plus_clocks = 50
 
 * chopping from the second clock, code +1 after zero_clocks
+VSEL    sel_s   0  0
 VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
 VUP     up_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0
 +                      {first+zero_clocks*period+skew} 0 {first+zero_clocks*period+skew+1n} {vdig})

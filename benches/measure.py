@@ -287,6 +287,8 @@ OFFSET_CLOCKS = 16
 OFFSET_DRIFT = 5e-6      # greatest difference of the window's two halves, V
 PATTERN_CLOCKS = 32
 STEPMATCH_CLOCKS = 8
+STEPMATCH_SEGMENTS = 8   # 0 +1 0 -1, chopping off then on
+PERIOD = 156.25e-9
 
 
 def bias_released(vectors, time, edges, name="tran.raw"):
@@ -344,19 +346,60 @@ def bench_pattern(run):
             ("error_pct", abs(paired - alternating) / step * 100)]
 
 
+def strobe_windows(time, strobe, edges, clocks, count, level):
+    """Windows of the last whole clocks of each strobed segment.
+
+    The strobe is high for the last clock of a segment, so the segment ends at
+    the clock edge that precedes the strobe's fall. Exactly count strobes,
+    each one clock wide, must be seen.
+    """
+    if clocks % 2:
+        raise MeasureError("a window must span an even number of clocks")
+    rises = crossings(time, strobe, level, rising=True)
+    falls = crossings(time, strobe, level, rising=False)
+    if len(rises) != count or len(falls) != count:
+        raise MeasureError(f"{len(rises)} strobes rise and {len(falls)} fall, {count} are needed")
+    windows = []
+    for rise, fall in zip(rises, falls):
+        end = int(np.searchsorted(edges, fall)) - 1
+        if end < clocks or not edges[end - 1] < rise < edges[end] < fall:
+            raise MeasureError(f"the strobe from {rise:.4g} to {fall:.4g} s is not one whole clock "
+                               f"after {clocks} clocks")
+        windows.append((edges[end - clocks], edges[end]))
+    return windows
+
+
 def bench_stepmatch(run):
     vectors, time, edges = tran(run)
-    mark = vector(vectors, "mark")
+    level = 0.5 * np.max(np.real(vector(vectors, "clk")))
     vout = vector(vectors, "vout")
-    zero_before, plus, zero_after, minus = (
-        segment_mean(time, vout, mark, edges, label, STEPMATCH_CLOCKS) for label in range(1, 5))
-    step_up = plus - zero_before
-    step_down = zero_after - minus
-    if step_up <= 0 or step_down <= 0:
-        raise MeasureError(f"a step has the wrong sign ({step_up:.4g}, {step_down:.4g} V)")
-    mean_step = 0.5 * (step_up + step_down)
-    return [("step_up_v", step_up), ("step_down_v", step_down),
-            ("mismatch_pct", abs(step_up - step_down) / mean_step * 100), ("step_v", mean_step)]
+    chop = np.real(vector(vectors, "en_s"))
+    done = np.real(vector(vectors, "done"))
+    windows = strobe_windows(time, np.real(vector(vectors, "strobe")), edges, STEPMATCH_CLOCKS,
+                             STEPMATCH_SEGMENTS, level)
+
+    # chopping off for the first four segments, on for the last four
+    for index, (start, stop) in enumerate(windows):
+        inside = (time >= start) & (time <= stop)
+        if not np.all((chop[inside] > level) == (index >= STEPMATCH_SEGMENTS // 2)):
+            raise MeasureError(f"segment {index + 1} has the wrong chop state")
+    done_rise = crossings(time, done, level, rising=True)
+    if len(done_rise) != 1 or not windows[-1][1] <= done_rise[0] < windows[-1][1] + PERIOD:
+        raise MeasureError("tm_done does not rise once, at the end of the last segment")
+
+    figures = []
+    for state, segments in (("off_", windows[:4]), ("", windows[4:])):
+        zero_before, plus, zero_after, minus = (
+            window_mean(time, vout, start, stop) for start, stop in segments)
+        step_up = plus - zero_before
+        step_down = zero_after - minus
+        if step_up <= 0 or step_down <= 0:
+            raise MeasureError(f"a step has the wrong sign ({step_up:.4g}, {step_down:.4g} V)")
+        mean_step = 0.5 * (step_up + step_down)
+        figures += [(f"{state}step_up_v", step_up), (f"{state}step_down_v", step_down),
+                    (f"{state}mismatch_pct", abs(step_up - step_down) / mean_step * 100),
+                    (f"{state}step_v", mean_step)]
+    return figures
 
 
 def bench_offset(run):

@@ -11,6 +11,7 @@ blechop offset bench: residual offset at code 0, chopping on
 .param clocks = 32
 
 * logic inputs
+VSEL    sel_s   0  0
 VEN     en_s    0  PWL(0 0 {first+skew} 0 {first+skew+1n} {vdig})
 VUP     up_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0)
 VDN     dn_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0)

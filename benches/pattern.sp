@@ -13,6 +13,7 @@ blechop pattern bench: +1,+1,0,0 against +1,0,+1,0
 .param cycle_clocks  = 4
 
 * logic inputs
+VSEL    sel_s   0  0
 VEN     en_s    0  PWL(0 0 {first+skew} 0 {first+skew+1n} {vdig})
 VUP     up_s    0  PULSE({vdig} 0 {first+skew+high_clocks*period} 1n 1n
 +                          {(cycle_clocks-high_clocks)*period-1n} {cycle_clocks*period})
@@ -25,11 +26,9 @@ VMARK   mark    0  PWL(0 0 {first-period/8} 0 {first-period/8+1n} 1
 +                      {first+(settle_clocks+window_clocks)*period-period/8+1n} 0)
 
 .tran 0.5n {first+(settle_clocks+window_clocks+2)*period}
-* At reltol 1e-3 the transient stopped at ff_cold on "timestep too small"
-* (design notes 4.18).
 * 10 fF node shunts, as in the static benches: with 1 fF and the extracted
 * core the power-up stopped at ff_cold (design notes 4.21)
-.option method=gear reltol=1e-4 rshunt=1e13 cshunt=1e-14
+.option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-14
 .control
 optran 0 0 0 20n 40u 0
 save clk mark vout supply ready rdyb nline pline

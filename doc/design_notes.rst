@@ -691,3 +691,33 @@ step depends on the HOLD width; which node moves it was not looked for.
 The datasheet's clocked figures are given with the 10 fF shunts, and the
 clocked rows wait for the drawn and extracted clock generator to replace
 them with its own wiring.
+
+4.22 Pattern and stepmatch back at reltol 1e-3
+----------------------------------------------
+
+With the 10 fF node shunts of note 4.21 in place, the pattern and stepmatch
+benches were run again at reltol 1e-3 at ff_cold, the corner that had
+stopped (note 4.18). Both ran through: pattern error 0.0265 % against
+0.024 % at 1e-4, step match 0.0008 % against 0.0001 % (signoff sim,
+extracted core, stepmatch with the bench-driven sequence). The pattern run
+took 11.3 CPU minutes against 16.9 at 1e-4, so both benches are back at
+1e-3.
+
+5. Logic and co-simulation
+==========================
+
+5.1 Double clocking through the adc_bridge
+------------------------------------------
+
+With the adc_bridge thresholds at 0.3 and 0.7 of the logic level, the
+co-simulated controller strobed every 16 clocks instead of every 32 (a
+controller-only ngspice deck, 42 us). The bridge reads an input between
+its thresholds as unknown, and Verilog counts both 0 to x and x to 1 as a
+rising edge, so each CLK edge clocked the controller twice. With equal
+thresholds the strobe spacing was right, which confirmed the cause. A
+wrapper (tb/blechop_ctrl_cosim.sv) now holds each input at its last known
+level while the bridge reads unknown, as the input stage of a real
+flip-flop switches once. A first wrapper chose between the held level and
+the pin in a continuous assignment, and that still clocked twice, because
+the selection glitched through x for one delta cycle at each edge. The
+wrapper now updates each input procedurally.

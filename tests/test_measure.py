@@ -246,38 +246,97 @@ def test_pattern_error_in_both_orders(tmp_path, paired, alternating):
     assert figures["error_pct"] == pytest.approx(0.002 / 1.052 * 100, rel=1e-4)
 
 
-def stepmatch_levels(up, down):
-    return [0.0, up, 0.0, -down]
+def sequence_run(levels, clocks_each=32, lead_clocks=3, tail_clocks=3, chop_on=4):
+    """A test-mode run: segments of levels, each strobed on its last clock."""
+    run = clocked_run([0.0] * (len(levels) * clocks_each // 32 + 1), 32, ripple=0.0,
+                      tail_clocks=lead_clocks + tail_clocks + len(levels) * clocks_each)
+    time = run["time"]
+    # clock k rises at k * PERIOD; outputs follow 2.5 ns later
+    clock = np.floor((time - 2.5e-9) / PERIOD)
+    vout = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    chop = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        first = lead_clocks + index * clocks_each
+        inside = (clock >= first) & (clock < first + clocks_each)
+        vout[inside] = level
+        strobe[clock == first + clocks_each - 1] = 1.2
+        chop[inside] = 1.2 if index >= chop_on else 0.0
+    end = lead_clocks + len(levels) * clocks_each
+    chop[clock >= end] = 1.2
+    done = np.where(clock >= end, 1.2, 0.0)
+    return run | {"vout": vout, "strobe": strobe, "done": done, "en_s": chop}
+
+
+def stepmatch_levels(up, down, off_up=1.0, off_down=1.0):
+    return [0.0, off_up, 0.0, -off_down, 0.0, up, 0.0, -down]
 
 
 @pytest.mark.parametrize("up, down", [(1.05, 1.02), (1.02, 1.05)])
 def test_stepmatch_in_both_orders(tmp_path, up, down):
-    run = clocked_run(stepmatch_levels(up, down), 32)
-    figures = run_bench(tmp_path, "stepmatch", run)
+    figures = run_bench(tmp_path, "stepmatch", sequence_run(stepmatch_levels(up, down)))
     assert figures["mismatch_pct"] == pytest.approx(0.03 / 1.035 * 100, rel=1e-4)
     assert figures["step_v"] == pytest.approx(1.035, rel=1e-6)
 
 
+def test_stepmatch_chopping_on_half_only(tmp_path):
+    levels = stepmatch_levels(1.05, 1.05, off_up=2.1, off_down=1.05)
+    figures = run_bench(tmp_path, "stepmatch", sequence_run(levels))
+    assert figures["mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_v"] == pytest.approx(1.05, rel=1e-9)
+    assert figures["off_step_v"] == pytest.approx(1.575, rel=1e-9)
+
+
 def test_stepmatch_steps_from_each_zero(tmp_path):
-    levels = [0.01, 1.06, -0.02, -1.0]
-    figures = run_bench(tmp_path, "stepmatch", clocked_run(levels, 32))
+    levels = [0.0, 1.0, 0.0, -1.0, 0.01, 1.06, -0.02, -1.0]
+    figures = run_bench(tmp_path, "stepmatch", sequence_run(levels))
     assert figures["step_up_v"] == pytest.approx(1.05, abs=1e-9)
     assert figures["step_down_v"] == pytest.approx(0.98, abs=1e-9)
     assert figures["mismatch_pct"] == pytest.approx(0.07 / 1.015 * 100, rel=1e-6)
 
 
+def test_stepmatch_reads_the_last_clocks_before_the_strobe(tmp_path):
+    run = sequence_run(stepmatch_levels(1.05, 1.05))
+    # an unsettled start of the +1 segment, outside its last 8 clocks
+    clock = np.floor((run["time"] - 2.5e-9) / PERIOD)
+    run["vout"][(clock >= 3 + 5 * 32) & (clock < 3 + 5 * 32 + 22)] = 0.5
+    figures = run_bench(tmp_path, "stepmatch", run)
+    assert figures["step_up_v"] == pytest.approx(1.05, abs=1e-9)
+
+
 def test_stepmatch_cut_short_gives_no_figure(tmp_path):
-    run = clocked_run(stepmatch_levels(1.05, 1.05), 32)
-    keep = run["time"] < 3.5 * 32 * PERIOD
+    run = sequence_run(stepmatch_levels(1.05, 1.05))
+    keep = run["time"] < (3 + 7.5 * 32) * PERIOD
     cut = {name: values[keep] for name, values in run.items()}
     assert measure.main(["stepmatch", str(tmp_path)]) == 1
     write_raw(os.path.join(tmp_path, "tran.raw"), cut)
     assert measure.main(["stepmatch", str(tmp_path)]) == 1
 
 
+def test_stepmatch_missing_strobe_fails(tmp_path):
+    run = sequence_run(stepmatch_levels(1.05, 1.05))
+    clock = np.floor((run["time"] - 2.5e-9) / PERIOD)
+    run["strobe"][clock == 3 + 6 * 32 - 1] = 0.0
+    with pytest.raises(measure.MeasureError, match="strobes"):
+        run_bench(tmp_path, "stepmatch", run)
+
+
+def test_stepmatch_wrong_chop_state_fails(tmp_path):
+    run = sequence_run(stepmatch_levels(1.05, 1.05), chop_on=8)
+    with pytest.raises(measure.MeasureError, match="chop state"):
+        run_bench(tmp_path, "stepmatch", run)
+
+
+def test_stepmatch_without_done_fails(tmp_path):
+    run = sequence_run(stepmatch_levels(1.05, 1.05))
+    run["done"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError, match="tm_done"):
+        run_bench(tmp_path, "stepmatch", run)
+
+
 def test_stepmatch_wrong_sign_fails(tmp_path):
-    run = clocked_run([0.0, -1.05, 0.0, 1.05], 32)
-    with pytest.raises(measure.MeasureError):
+    run = sequence_run([0.0, 1.0, 0.0, -1.0, 0.0, -1.05, 0.0, 1.05])
+    with pytest.raises(measure.MeasureError, match="sign"):
         run_bench(tmp_path, "stepmatch", run)
 
 
