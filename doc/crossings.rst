@@ -24,8 +24,10 @@ Every figure below was printed by ``signoff sim benches/crossings.toml BENCH
 extracted (the [[cell]] layout key of benches/crossings.toml) and the other
 blocks on their schematics, on the circuits of commit fb205b3, which the
 later commits leave unchanged. The loop, core gain and start-up benches ran
-with 10 fF node shunts. The function bench was not run at the crossings
-with the extracted core (row "function step").
+with 10 fF node shunts. The function bench ran later, on the benches of commit c245998
+with its 10 fF node shunts and the extracted core (``signoff sim
+benches/crossings.toml function --corner CROSSING --out
+build/fx_CROSSING``).
 
 ===============================  ============  ============  ============  ==========================
 Figure                           ff_hot_low    ss_cold_bcs   ff_hot_wcs    Bench
@@ -33,7 +35,8 @@ Figure                           ff_hot_low    ss_cold_bcs   ff_hot_wcs    Bench
 loop phase margin                70.3 deg      62.5 deg      80.4 deg      loop
 core open-loop gain              113.83 dB     119.91 dB     115.94 dB     coregain
 core alone, unity-gain margin    64.3 deg      49.2 deg      80.0 deg      coregain (not a row)
-function step                    not run       not run       not run       function
+function step                    1.113 V       1.265 V       0.837 V       function
+supply power, clocked            1.90 mW       1.83 mW       1.94 mW       function
 start-up settling                11.22 us      9.33 us       18.86 us      startup
 BIAS_RDY release (step ramp)     11.16 us      9.30 us       18.66 us      release
 DAC least VDS - VDSAT            189 mV        156 mV        144 mV        dac_block
@@ -52,5 +55,5 @@ ss_cold_bcs is the row's figure) and no row binds it.
 The HOLD width leaves its 16 to 26 ns rows at ss_cold_bcs and ff_hot_wcs,
 and HOLD falls less than 8 ns after the new phase at ss_cold_bcs (design
 notes 3.6). signoff/pending lists it as hold_width_crossings. No other
-figure above misses a row. The function bench at the three crossings with
-the extracted core is listed in signoff/pending as function_crossings.
+figure above misses a row. The step stays inside the 0.60 to 1.60 V of
+main_function at the three crossings, even where the HOLD width misses.
