@@ -15,7 +15,7 @@ CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := bias_block dac_block release startup coregain loop clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
-.PHONY: sim bench test measure-tests signoff times pending crossings devices layout layout-plot clean
+.PHONY: sim bench logic test measure-tests signoff times pending crossings devices layout layout-plot clean
 
 # function bench at one corner, step and supply power
 sim: | build
@@ -39,6 +39,10 @@ $(GDS): layout/blechop_core.py
 # picture of the drawn core for the datasheet
 layout-plot: $(GDS)
 	$(PYTHON) layout/plot_layout.py $(GDS) doc/plots/blechop_core_layout.png
+
+# controller testbench and reset test in Icarus
+logic: | build
+	$(PYTHON) tb/run_logic.py build/logic
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
 bench:
