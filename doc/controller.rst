@@ -73,7 +73,7 @@ done       258 onwards    0     0    0    1        low          1
 
 chop_sel stays low throughout. Each hold lasts 32 clocks (5 us), which is
 6.3 time constants of the 200 kHz output pole, so the output has settled to
-within 0.2 % of a step when strobe rises. strobe is high for exactly one
+within 0.3 % of a step when strobe rises. strobe is high for exactly one
 clock per segment, eight in all. The whole sequence takes 256 clocks
 (40 us) after the two clocks of synchronisation.
 
