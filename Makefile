@@ -15,7 +15,7 @@ CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := bias_block dac_block release startup coregain loop clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
-.PHONY: sim bench test measure-tests signoff times pending crossings devices layout layout-plot flow flow-plot clean
+.PHONY: sim bench logic flow flow-plot test measure-tests signoff times pending crossings devices layout layout-plot clean
 
 # function bench at one corner, step and supply power
 sim: | build
@@ -48,6 +48,10 @@ flow:
 flow-plot:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) flow/plot_flow.py \
 	  build/flow/results/ihp-sg13g2/blechop_ctrl/base/6_final.gds doc/plots/blechop_ctrl_layout.png
+
+# controller testbench and reset test in Icarus
+logic: | build
+	$(PYTHON) tb/run_logic.py build/logic
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
 bench:
