@@ -721,3 +721,17 @@ flip-flop switches once. A first wrapper chose between the held level and
 the pin in a continuous assignment, and that still clocked twice, because
 the selection glitched through x for one delta cycle at each edge. The
 wrapper now updates each input procedurally.
+
+5.2 Co-simulated stepmatch run time
+-----------------------------------
+
+The first run of the stepmatch bench with the co-simulated controller took
+26.7 CPU minutes at tt for its 262 clocks, where the bench-driven sequence
+had cost about 17 minutes for 162 clocks at reltol 1e-4. ngspice lowers
+trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is
+present ("Reducing trtol to 1 for xspice 'A' devices"), which tightens the
+time-step control of every analog node. The control variable xtrtol keeps
+trtol at 7, as in the other clocked benches. With it the tt run took
+15.5 CPU minutes and ff_cold 16.9, and the figures moved by little (tt step
+1.0143 V against 1.0138 V, step match 0.0015 % against 0.0005 %; signoff
+sim stepmatch, extracted core).
