@@ -735,3 +735,13 @@ trtol at 7, as in the other clocked benches. With it the tt run took
 15.5 CPU minutes and ff_cold 16.9, and the figures moved by little (tt step
 1.0143 V against 1.0138 V, step match 0.0015 % against 0.0005 %; signoff
 sim stepmatch, extracted core).
+
+5.3 A shorter offset transient
+------------------------------
+
+To cut CI time the offset bench was tried with 8 clocks of settling and an
+8-clock window in place of 16 and 16 (signoff sim offset at tt, six
+samples). It took 11.1 CPU minutes against 19.2, but the samples moved by
+up to 5.5 uV (worst 0.3894 mV against 0.3949 mV) and the drift across the
+window grew to 4.7 uV, close to the 5 uV at which the bench refuses a
+figure. The bench keeps 16 and 16.
