@@ -15,7 +15,7 @@ CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := bias_block dac_block release startup coregain loop clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
-.PHONY: sim bench test measure-tests signoff times pending crossings devices layout layout-plot clean
+.PHONY: sim model bench test measure-tests signoff times pending crossings devices layout layout-plot clean
 
 # function bench at one corner, step and supply power
 sim: | build
@@ -24,6 +24,10 @@ sim: | build
 
 build:
 	mkdir -p build
+
+# model bench at one corner: block runs, transistor step, model step and SNR
+model: layout | build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # the drawn core, from its klayout.db script
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
