@@ -45,10 +45,16 @@ CWSUMN  sumn    0  30f
 CWRDY   bias_rdy 0 20f
 CWCLK   clk     0  50f
 
-* The power-up transient starts the latch at code +1, which the static
-* window before the first edge reads. 2.7 V stands for the high level at
-* every corner.
+* The power-up transient starts the latch and level shifters at code +1,
+* which the static window before the first edge reads, and the clock
+* generator in its idle state, as benches/frame.inc does. With the latch
+* alone set, the power-up stopped at ff_cold ("timestep too small"). 2.7 V
+* stands for the high level at every corner.
 .ic v(xdac.up_q)=2.7 v(xdac.up_qb)=0 v(xdac.dn_q)=0 v(xdac.dn_qb)=2.7
+.ic v(xdac.up_a)=0 v(xdac.up_b)=2.7 v(xdac.up_d)=2.7
+.ic v(xdac.dn_a)=2.7 v(xdac.dn_b)=0 v(xdac.dn_d)=0
+.ic v(xclk.ck1)=0 v(xclk.ckb1)=2.7 v(xclk.hold_nor)=0
+.ic v(xclk.hold_pre)=2.7 v(xclk.hold_pass)=0 v(hold)=0 v(holdb)=2.7
 
 .tran 0.2n {first+6*period+45n} 0 1n
 .control
