@@ -87,6 +87,10 @@ model/blechop_model_step_tb.sv. The step of either is the mean of the last
 16 clocks of +1 less the mean of the last 8 clocks of code 0, and the
 agreement is the difference of the model's step over the transistors'.
 
+HOLD is taken with the DAC as its load. The clock generator alone, with
+the 60 fF HOLD loads of its block bench, gave 20.5 ns at tt, and a model
+with that width stood 1.98 % above the transistor step.
+
 model_hold.sp also prints hold_charge_ns, the hold that the DAC's charge
 shows: the clock period times one less the ratio of the clocked mean
 current to the static current at code +1. It is a check and is not used.
@@ -112,8 +116,8 @@ blechop_core extracted and the other blocks on their schematics. The tt and
 ff_cold columns come from the model_hold.sp of this revision. The ss_hot
 and ss_cold columns come from its first version, which set only the latch
 by .ic for the power-up, with the same circuit, drive and measurement.
-Every figure of the model column comes from the model, the transistor step
-from the schematic blocks and the extracted core.
+The model step, the agreement and the SNR come from the model, and the
+transistor step from the schematic blocks with the extracted core.
 
 ==========================  ========  ========  ========  ========  =========
 Figure                      tt        ss_hot    ss_cold   ff_cold   Unit
@@ -136,8 +140,7 @@ CPU time of the bench       347       337       323       369       s
 
 The SNR stretch row is missed at every corner. V_NOISE against a sine of
 0.5 of the unit code sets it: with V_NOISE set to 0 and the other tt
-parameters, the same record gives 97.67 dB. The
-bench takes 5.4 to 6.2 CPU minutes a corner, of which the transistor step
+parameters, the same record gives 97.67 dB. The bench takes 5.4 to 6.2 CPU minutes a corner, of which the transistor step
 takes about 200 s, the two .noise states about 75 s, the clocked HOLD run
 35 to 45 s and the SNR record in Icarus about 25 s.
 
@@ -151,10 +154,10 @@ signoff/blechop.toml noise --corner tt`` and ``--corner ss_hot`` on a
 patched copy), and the model bench on that copy at tt gives the figures
 below.
 
-===========  ==========  ==========
-Figure       as drawn    with slip
-===========  ==========  ==========
+===========  ==========  ==========  =====
+Figure       as drawn    with slip   Unit
+===========  ==========  ==========  =====
 V_NOISE      10.635      22.021      uVrms
 SNR          90.05       84.34       dB
 agreement    0.267       0.264       %
-===========  ==========  ==========
+===========  ==========  ==========  =====

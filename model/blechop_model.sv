@@ -14,9 +14,8 @@
 // clock_mean is the exact time average of vout over the clock that ended at
 // the last rising edge of clk, mean_code and mean_chop (+1 or -1, 0 with
 // chopping off) are that clock's code and ripple sign, and mean_count counts
-// those clocks. vout is
-// exact at each instant that it is refreshed (every REFRESH ns and at every
-// clock edge).
+// those clocks. vout is exact at each instant that it is refreshed (every
+// REFRESH ns and at every clock edge).
 
 module blechop_model #(
     parameter real    I_UNIT    = 30e-6,    // DAC unit current (A)
@@ -34,7 +33,7 @@ module blechop_model #(
 );
 
     localparam real TAU       = R_FB * C_FB;
-    localparam real V_FULL    = 2.0 * I_UNIT * R_FB;   // settled output at code +1
+    localparam real V_FULL    = 2.0 * I_UNIT * R_FB;   // conducting target at code +1
     localparam real BAND      = 19980.0;               // 20 Hz to 20 kHz
     localparam real PERIOD    = 156.25e-9;             // for the first clock's noise
     localparam real REFRESH   = 20.0;                  // ns
