@@ -745,3 +745,54 @@ samples). It took 11.1 CPU minutes against 19.2, but the samples moved by
 up to 5.5 uV (worst 0.3894 mV against 0.3949 mV) and the drift across the
 window grew to 4.7 uV, close to the 5 uV at which the bench refuses a
 figure. The bench keeps 16 and 16.
+
+5.4 Reset test sampling and an unreset register
+-----------------------------------------------
+
+The first reset test counted four unknown outputs, because it sampled the
+outputs in the same time step in which rst_n fell. Sampling now starts 1 ns
+after reset is applied. A planted case that leaves chop_sel out of reset
+then still read zero unknowns, because clock edges arrived while rst_n was
+unknown and Icarus takes an unknown if condition as false, so the register
+loaded a known value anyway. Reset is now applied before the first clock
+edge, and the case (tests/cases/ctrl_chop_sel_not_reset.patch) gives eight
+unknown samples.
+
+5.5 Logic bench run folder
+--------------------------
+
+``make logic`` first failed to compile, because a relative run folder broke
+the output path that iverilog was given. tb/run_logic.py now makes the
+folder absolute, and a test runs it with a relative folder.
+
+6. Model
+========
+
+6.1 Hold width taken without the DAC
+------------------------------------
+
+The first model bench took T_HOLD from the clock generator alone with the
+60 fF HOLD loads of clkgen_block (20.51 ns at tt), and the model's step came
+out 1.98 % above the transistors'. With blechop_clkgen driving the bias and
+DAC at code +1 (model/decks/model_hold.sp), HOLD is 23.50 ns wide at tt and
+the agreement is 0.27 %. The DAC's delivered charge gives a hold of
+23.77 ns at tt, close to that width. The holdtiming bench, whose stand-in
+DAC gates on HOLD sit at code 0, reads 20.52 ns at tt and 25.08 ns at
+ss_hot, where the DAC-loaded run reads 29.23 ns, above the 26 ns of
+hold_width_max. The cause of the difference between the two benches was
+not found, and signoff/pending lists it as hold_width_dac_load.
+
+6.2 HOLD run power-up at ff_cold
+--------------------------------
+
+The model bench's HOLD run stopped in its power-up at ff_cold ("Transient
+op failed, timestep too small" at the DAC's spn_d) while only the latch was
+set by .ic. It now also sets the level shifters and the clock generator's
+idle nodes, as benches/frame.inc does.
+
+6.3 Model parameters passed to Icarus
+-------------------------------------
+
+Icarus refused a parameter ("invalid value specified for defparam") because
+a NumPy value was formatted as np.float64(...) on the iverilog -P line.
+model/model_bench.py formats every parameter as a plain number.

@@ -50,8 +50,9 @@ it. Where the covering run is still pending, signoff/pending lists it.
      - serious
      - Sequence 0, +1, 0, -1 for each chop state, bench of 44 us, no figure
        when a segment is missing or cut short.
-     - step_match row; tests/test_measure.py cuts a run short and expects no
-       figure
+     - step_match row, whose sequence the co-simulated controller drives
+       (262 clocks, 41 us); tests/test_measure.py cuts a run short, drops a
+       strobe and expects no figure
    * - DR5
      - With HOLD low the code latch is bistable in .op, so the noise bench
        can settle at code 0 and read about 5 uVrms without its largest
@@ -249,7 +250,11 @@ failing case with the change made and the row, test or run that covers it.
      - minor
      - The model bench takes its noise from a whole-circuit .noise, and the
        bridges get the 1.2 V logic level.
-     - pending: model and controller
+     - model bench (model/model_bench.py, V_NOISE from benches/noise.sp at
+       code +1); planted DAC filter slip (tests/faults/dac_filter_slip.patch)
+       caught by the noise row, which moves the model's V_NOISE; stepmatch
+       bench with adc_bridge thresholds at 0.3 and 0.7 of VDIG and
+       dac_bridge out_high at VDIG (design notes 5.1)
 
 3. Cases from a second plan review
 ==================================

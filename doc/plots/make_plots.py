@@ -64,12 +64,31 @@ def loop_plot(spec):
     figure.savefig(os.path.join(HERE, "loop_gain.png"))
 
 
+def test_mode_plot(spec):
+    path = os.path.join(spec, "stepmatch", "tt", "tran.raw")
+    vectors = measure.read_raw(path)
+    time = np.real(vectors["time"]) * 1e6
+    figure, (output, logic) = plt.subplots(2, 1, figsize=(6, 3.6), dpi=100, sharex=True,
+                                           gridspec_kw={"height_ratios": [3, 1]})
+    output.plot(time, np.real(measure.vector(vectors, "vout", path)), linewidth=0.6)
+    output.set_ylabel("OUTP - OUTN (V)")
+    output.set_title("Test mode at tt, controller co-simulated")
+    output.grid(True, linewidth=0.3)
+    for name, offset in (("en_s", 0.0), ("strobe", 1.5), ("done", 3.0)):
+        logic.plot(time, np.real(measure.vector(vectors, name, path)) + offset, linewidth=0.6)
+    logic.set_yticks([0.6, 2.1, 3.6], ["CHOP_EN", "strobe", "tm_done"])
+    logic.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "test_mode.png"))
+
+
 def main(arguments):
     if len(arguments) != 1 or not os.path.isdir(arguments[0]):
         print("usage: make_plots.py SPEC_FOLDER", file=sys.stderr)
         return 2
     step_plot(arguments[0])
     loop_plot(arguments[0])
+    test_mode_plot(arguments[0])
     return 0
 
 
