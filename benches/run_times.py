@@ -8,7 +8,8 @@ Usage: run_times.py SIGNOFF_FOLDER [SIGNOFF_FOLDER ...]
 
 Each simulation is one ngspice process on one thread, started when signoff
 writes its run.log.cmd and finished at the last write of its run.log, so the
-time between the two is its run time. signoff runs no more simulations at once
+time between the two is its run time. A command bench's run is timed the
+same way from its command.log.cmd and command.log. signoff runs no more simulations at once
 than there are cores, so this is close to its CPU time. A folder without runs
 is an error.
 """
@@ -23,14 +24,15 @@ def run_times(folder):
     spec = os.path.join(folder, "spec")
     times = collections.defaultdict(list)
     for path, _, files in os.walk(spec):
-        if "run.log.cmd" not in files:
-            continue
-        if "run.log" not in files:
-            raise ValueError(f"{path}: a run without run.log")
-        start = os.path.getmtime(os.path.join(path, "run.log.cmd"))
-        stop = os.path.getmtime(os.path.join(path, "run.log"))
-        bench = os.path.relpath(path, spec).split(os.sep)[0]
-        times[bench].append(max(stop - start, 0.0))
+        for log in ("run.log", "command.log"):
+            if log + ".cmd" not in files:
+                continue
+            if log not in files:
+                raise ValueError(f"{path}: a run without {log}")
+            start = os.path.getmtime(os.path.join(path, log + ".cmd"))
+            stop = os.path.getmtime(os.path.join(path, log))
+            bench = os.path.relpath(path, spec).split(os.sep)[0]
+            times[bench].append(max(stop - start, 0.0))
     if not times:
         raise ValueError(f"{folder}: no runs")
     return times

@@ -18,7 +18,33 @@ its folding nodes, and every chop edge falls inside the 20 ns hold window.
 The nominal step from code 0 to code +1 is
 2 x 30 uA x 20 kOhm x (1 - 20/156.25) = 1.046 V differential.
 
-2. Pins
+A test-mode controller in the 1.2 V logic domain (blechop_ctrl) passes the
+modulator's codes and chop enable to the IP in normal operation, and on
+TM_EN holds codes 0, +1, 0 and -1 first with chopping off and then on,
+strobing each settled step for a tester. A real-number model
+(blechop_model) gives the differential output from the code, with its
+parameters taken from block runs at each corner.
+
+2. Block diagram
+================
+
+The signal path is shown below. The logic inputs are 1.2 V logic (VDIG)
+and are level-shifted inside the IP.
+
+.. code-block:: text
+
+   tm_en, up_in, dn_in, chop_in
+               |
+         blechop_ctrl ---- strobe, tm_done (to the tester)
+               |
+   CLK, CHOP_EN, CHOP_SEL --> blechop_clkgen --> PH1 PH1B PH2 PH2B -------+
+                                   +--------> HOLD HOLDB --+              |
+                                                           v              v
+   UP, DN ------------------------------------------> blechop_dac --> SUMP, SUMN --> blechop_core --> OUTP, OUTN
+                   blechop_bias --> IB_DAC, IB_CORE, VCM, VDUMP, BIAS_RDY              ^                |
+                                                     blechop_fb (20 kOhm || 40 pF) -----+----------------+
+
+3. Pins
 =======
 
 The top level, circuit/blechop.spice, has the pins listed below.
@@ -36,10 +62,39 @@ UP, DN       input      VDIG             code +1 (UP), -1 (DN), 0 (neither or bo
 OUTP, OUTN   output     about VDD/2      differential output, OUTP - OUTN > 0 at code +1
 ===========  =========  ===============  ==================================================
 
-Codes and CHOP_EN must settle within 5 ns of the rising CLK edge. The code
-is taken when HOLD falls, at least 14 ns after that edge.
+The controller's ports are listed in section 9.
 
-3. Operating conditions
+4. Timing
+=========
+
+Every event of a clock period follows the rising edge of CLK (6.4 MHz,
+156.25 ns). The table gives each event with its bound at every corner and
+its figure at tt from the holdtiming bench (clock generator schematic,
+the CI run of commit 008f3a4), and the controller's output delay from its
+routed timing (doc/flow.rst).
+
+==============================  ===========================  ==========================================
+Event after the rising CLK      tt                           Bound at every corner
+==============================  ===========================  ==========================================
+UP, DN and CHOP_EN settled      0.83 ns at the controller    by CLK plus 5 ns
+                                (slow corner, routed)
+HOLD rises, DAC cells dumped    not measured                 before the first chop edge
+old phase falls                 3.18 ns after HOLD rises     at least 1 ns after HOLD rises
+new phase rises                 4.96 ns after the old falls  gap 3 to 9 ns
+HOLD falls, code latched        22.04 ns after CLK,          at least 14 ns after CLK, at least 8 ns
+                                11.71 ns after the new       after the new phase, width 16 to 26 ns
+                                phase, width 20.52 ns
+==============================  ===========================  ==========================================
+
+The DAC's code latch is transparent while HOLD is high and takes the code
+when HOLD falls. The chop state changes on every rising CLK edge while
+CHOP_EN is high (3.2 MHz); CHOP_EN is sampled on the rising edge, and while
+it is low the chop state is CHOP_SEL. The input chopper breaks before it
+makes, and the output chopper makes before it breaks, so every chopper edge
+lies inside the HOLD window. In test mode the controller drives the
+sequence of section 9.2, 32 clocks a code.
+
+5. Operating conditions
 =======================
 
 The corners below are simulated for every row.
@@ -62,10 +117,11 @@ The clock generator's timing rows are simulated with VDD and VDIG each
 reaching the block through 1 Ohm and 2 nH, a bond wire and package, and no
 on-chip decoupling in the block itself.
 
-4. Blocks
+6. Blocks
 =========
 
-The circuit is built from five blocks, each a subcircuit in circuit/.
+The circuit is built from five analog blocks, each a subcircuit in
+circuit/, and the controller in rtl/.
 
 ==============  ========================================================================
 Block           Contents
@@ -79,6 +135,7 @@ blechop_core    NMOS-input folded cascode, class-AB output with floating control
                 input and output choppers
 blechop_clkgen  level shifters, chop-state flop, non-overlap generator, RC hold one-shot
 blechop_fb      20 kOhm rppd (2 um wide) in parallel with 40 pF cap_cmim, each side
+blechop_ctrl    code register and test-mode sequencer, SystemVerilog, kit standard cells
 ==============  ========================================================================
 
 At power-up the DAC gate lines charge through bypass switches from the
@@ -90,59 +147,84 @@ the corners and crossings (release bench). Every bench powers up for 40 us
 and refuses a figure unless BIAS_RDY is high, the bypass switches are off and
 each line is within 1 mV of its reference.
 
-5. Electrical characteristics
+7. Electrical characteristics
 =============================
 
-The table gives the worst figure of each corner from the CI run of commit
-c0254c8 (``make test`` on a clean clone): ``signoff run
-signoff/blechop.toml`` with the drawn core extracted (wiring capacitance)
-and the other blocks on their schematics, and the core gain row from
-``signoff run signoff/blechop_core.toml``. The rows from the hold-timing and
-DAC matching benches are the project's own and simulate those blocks'
-schematics. Offset and the DAC rows are the worst of six fixed-seed mismatch
-samples at each corner. Open items are listed in signoff/pending.
+The table gives every row of the specification and the project's own rows
+with its least, typical (tt) and greatest figure over the four corners,
+all from the CI run of commit 008f3a4 (``make test`` on a clean clone). The
+column "From" says what made the figure: the whole circuit with the drawn
+core extracted (wiring capacitance) and the other blocks on their
+schematics, a block's schematic, the model, or the controller's RTL and
+routed netlist. Rows with mismatch give the worst of six fixed-seed
+samples at each corner. README.md gives the figure at each corner.
 
-==================================  ====================  ============  =========  =========  ==========
-Row                                 Limit                 tt            ss_hot     ss_cold    ff_cold
-==================================  ====================  ============  =========  =========  ==========
-step, tt                            1.00 to 1.10 V        1.014 V       -          -          -
-step                                0.60 to 1.60 V        1.014 V       0.896      0.989      1.189
-supply power                        at most 4 mW (tt)     2.09 mW       -          -          -
-loop phase margin                   at least 50 deg       80.1 deg      73.1       76.6       82.9
-common-mode loop phase margin       at least 45 deg       70.2 deg      67.8       71.5       71.7
-output noise                        at most 16 uVrms      10.64 uVrms   12.95      9.28       9.35
-residual offset, worst of 6 seeds   at most 1.5 mV        0.395 mV      0.415      0.414      0.386 (a)
-pattern error                       at most 0.2 %         0.025 %       0.039      0.024      0.024
-step match                          at most 2 %           0.0006 %      0.0026     0.0013     0.0001
-test-mode step                      reported              1.014 V       0.897      0.991      1.188
-start-up settling                   at most 20 us         13.5 us       18.9       15.2       9.3
-open-loop gain (stretch)            at least 70 dB        103.6 dB      97.4       103.3      106.1
-core open-loop gain (b)             at least 70 dB        120.2 dB      114.8      120.2      120.8
-DAC step-current match, 6 seeds     at most 2 %           0.158 %       0.145      0.176      0.165
-DAC least VDS - VDSAT, 6 seeds      at least 0 mV         146 mV        155        121        141
-HOLD width, even against odd        at most 20 ps         0.27 ps       0.16       0.42       0.02
-HOLD width, least                   at least 16 ns        20.52 ns      25.08      21.26      16.56
-HOLD width, greatest                at most 26 ns         20.52 ns      25.08      21.26      16.56
-chop gap, least                     at least 3 ns         4.96 ns       6.48       6.32       4.00
-chop gap, greatest                  at most 9 ns          4.96 ns       6.48       6.32       4.00
-old phase falls after HOLD rises    at least 1 ns         3.18 ns       5.34       3.29       2.14
-HOLD falls after new phase rises    at least 8 ns         11.71 ns      12.13      10.84      9.88
-HOLD falls after CLK                at least 14 ns        22.04 ns      27.48      23.19      17.65
-==================================  ====================  ============  =========  =========  ==========
+===================================  ==================  ==========  ==========  ==========  ========================
+Row                                  Limit               Least       tt          Greatest    From
+===================================  ==================  ==========  ==========  ==========  ========================
+step, tt (main_function_typ)         1.00 to 1.10 V      -           1.014 V     -           whole, extracted core
+step (main_function)                 0.60 to 1.60 V      0.896 V     1.014 V     1.189 V     whole, extracted core
+supply power (power)                 at most 4 mW, tt    -           2.09 mW     -           whole, extracted core
+loop phase margin (loop_pm)          at least 50 deg     73.1 deg    80.1 deg    82.9 deg    whole, extracted core
+common-mode loop margin (cmfb_pm)    at least 45 deg     67.8 deg    70.2 deg    71.7 deg    whole, extracted core
+output noise (noise)                 at most 16 uVrms    9.28 uVrms  10.64       12.95       whole, extracted core
+residual offset (offset) (a)         at most 1.5 mV      0.386 mV    0.395       0.415       whole, extracted core
+pattern error (pattern)              at most 0.2 %       0.026 %     0.030       0.037       whole, extracted core
+step match (step_match)              at most 2 %         0.0002 %    0.0015      0.0043      whole, extracted, co-sim
+test-mode step (step_reported)       reported            0.898 V     1.014       1.189       whole, extracted, co-sim
+start-up settling (startup)          at most 20 us       9.3 us      13.5        18.9        whole, extracted core
+open-loop gain (stretch)             at least 70 dB      97.4 dB     103.6       106.1       whole, extracted core
+model agreement (model_agreement)    at most 2 %         0.21 %      0.27        0.27        model and whole circuit
+model SNR (stretch) (model_snr)      at least 95 dB      87.7 dB     90.0        92.0        model
+controller failures (logic_bench)    0                   -           0           -           RTL and model
+unknown outputs (logic_reset)        0                   -           0           -           RTL
+setup slack (flow_setup)             at least 0 ns       -           4.165 ns    -           routed, slow and fast
+hold slack (flow_hold)               at least 0 ns       -           0.125 ns    -           routed, slow and fast
+route violations (flow_route)        0                   -           0           -           routed
+core open-loop gain (b)              at least 70 dB      114.8 dB    120.2       120.8       core alone, extracted
+DAC step-current match               at most 2 %         0.145 %     0.158       0.176       DAC schematic
+DAC least VDS - VDSAT                at least 0 mV       121 mV      146         155         DAC schematic
+HOLD width, even against odd         at most 20 ps       0.02 ps     0.27        0.42        clock generator (c)
+HOLD width, least                    at least 16 ns      16.56 ns    20.52       25.08       clock generator (c)
+HOLD width, greatest                 at most 26 ns       16.56 ns    20.52       25.08       clock generator (c)
+chop gap, least                      at least 3 ns       4.00 ns     4.96        6.48        clock generator (c)
+chop gap, greatest                   at most 9 ns        4.00 ns     4.96        6.48        clock generator (c)
+old phase falls after HOLD rises     at least 1 ns       2.14 ns     3.18        5.34        clock generator (c)
+HOLD falls after new phase rises     at least 8 ns       9.88 ns     11.71       12.13       clock generator (c)
+HOLD falls after CLK                 at least 14 ns      17.65 ns    22.04       27.48       clock generator (c)
+===================================  ==================  ==========  ==========  ==========  ========================
 
-(a) Five of six samples: sample 5 stopped in its power-up transient, and the
-offset row is open in signoff/pending. (b) The core alone in unity feedback
-with 10 pF loads (coregain bench), on the extracted core.
+(a) At ff_cold five of six samples: sample 5 stopped in its power-up
+transient, and the offset row is open in signoff/pending. (b) The core
+alone in unity feedback with 10 pF loads (coregain bench,
+signoff/blechop_core.toml). (c) Schematic, with stand-ins for the DAC
+gates on HOLD at code 0 (section 12).
 
 Power is bound at tt only, and the step at tt to the narrower range. The
-noise is a .noise estimate at code +1 held static, in both chop states, with
-the devices between the choppers at their white floor. The common-mode loop
-is broken at the core outputs, where the CMFB path and the path through the
-feedback resistors and the input pair's tail meet (design notes 4.14). Its
-return ratio at DC is 7.9e4 at tt (schematic, CI run of commit 075381c), and the second path alone -633
-(positive feedback), which the CMFB overrides.
+noise is a .noise estimate at code +1 held static, in both chop states,
+with the devices between the choppers at their white floor, because
+ngspice has no periodic noise analysis. The common-mode loop is broken at
+the core outputs, where the CMFB path and the path through the feedback
+resistors and the input pair's tail meet (design notes 4.14). The step
+match is the chopping-on half of the test sequence, driven by the
+co-simulated controller (section 9.3). With chopping off the same run gives
++1 and -1 steps that differ by 0.49 % at tt and 1.32 % at ss_hot, which is
+the amplifier's unchopped offset.
 
-6. Drawn core
+Each configuration plants its faults in a copy of the project and must see
+a row or check fail. The table gives each fault's catch in the CI run of
+commit 008f3a4.
+
+==================================  ===================  ===========================================
+Fault                               Block                Caught by
+==================================  ===================  ===========================================
+hold_resistor_slip.patch            clock generator      hold_width_min, 2.44 ns at ff_cold
+dac_filter_slip.patch               DAC gate-line filter noise, 27.11 uVrms at ss_hot
+logic_chop_bit_slip.patch           controller RTL       logic_bench, 515 failures
+layout_wiring_slip.patch            drawn core           LVS, FOLDA and FOLDB unmatched
+==================================  ===================  ===========================================
+
+8. Drawn core
 =============
 
 layout/blechop_core.py draws the chopped core (the amplifier with its input
@@ -166,36 +248,235 @@ centre outward with each right half the mirror of its left half:
 The core measures 282.0 um by 193.2 um (54,482 um2). ``signoff run
 signoff/blechop_core.toml`` checks it with the kit's KLayout DRC deck and
 LVS, extracts its wiring capacitance (parasitics "c") and judges the core
-gain row on the extracted netlist; figures are in section 5. Wire resistance
+gain row on the extracted netlist; figures are in section 7. Wire resistance
 is not extracted. The other four blocks are not drawn, so signoff/blechop.toml
 simulates the extracted core with the schematics of the bias, DAC, clock
 generator and feedback network.
 
-7. Typical curves
-=================
+9. Test-mode controller
+=======================
+
+blechop_ctrl (rtl/blechop_ctrl.sv) is clocked by CLK. In normal operation
+it passes up_in, dn_in and chop_in through one register to up, dn and
+chop_en. When tm_en is asserted it runs a fixed test sequence of eight
+holds instead, codes 0, +1, 0 and -1 first with chopping off and then with
+chopping on, and asserts strobe on the last clock of each hold so that a
+tester can sample OUTP - OUTN. Every output is a register output, cleared by
+the asynchronous reset.
+
+9.1 Ports
+---------
+
+The controller has the ports listed below. Every register is clocked on
+the rising edge of clk.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+clk        input      6.4 MHz clock, the CLK of the IP
+rst_n      input      asynchronous reset, active low; clears every output
+tm_en      input      test mode; asynchronous, synchronised by two flip-flops
+up_in      input      code +1 in normal mode
+dn_in      input      code -1 in normal mode
+chop_in    input      chopping on in normal mode
+up         output     UP pin of the IP
+dn         output     DN pin of the IP
+chop_en    output     CHOP_EN pin of the IP
+chop_sel   output     CHOP_SEL pin of the IP, always low
+strobe     output     high on the last clock of each test hold
+tm_done    output     high once the test sequence has ended, until tm_en falls
+=========  =========  ==========================================================
+
+The parameter HOLD_CLOCKS sets the length of one hold and is 32.
+
+While test mode is off, up, dn and chop_en follow up_in, dn_in and chop_in
+with one clock of latency, and chop_sel, strobe and tm_done are low. Both
+codes asserted together give code 0 at the IP.
+
+9.2 Test sequence
+-----------------
+
+The table gives the test sequence. Clocks are counted in rising edges of
+clk, with clock 0 the first edge at which tm_en is sampled high. The
+outputs listed hold from the edge at the start of the range until the edge
+after its end.
+
+=========  =============  ====  ===  ===  =======  ===========  =======
+Segment    Clocks         Code  up   dn   chop_en  strobe       tm_done
+=========  =============  ====  ===  ===  =======  ===========  =======
+0          2 to 33        0     0    0    0        clock 33     0
+1          34 to 65       +1    1    0    0        clock 65     0
+2          66 to 97       0     0    0    0        clock 97     0
+3          98 to 129      -1    0    1    0        clock 129    0
+4          130 to 161     0     0    0    1        clock 161    0
+5          162 to 193     +1    1    0    1        clock 193    0
+6          194 to 225     0     0    0    1        clock 225    0
+7          226 to 257     -1    0    1    1        clock 257    0
+done       258 onwards    0     0    0    1        low          1
+=========  =============  ====  ===  ===  =======  ===========  =======
+
+chop_sel stays low throughout. Each hold lasts 32 clocks (5 us), which is
+6.3 time constants of the 200 kHz output pole, so the output has settled to
+within 0.3 % of a step when strobe rises. strobe is high for exactly one
+clock per segment, eight in all. The whole sequence takes 256 clocks
+(40 us) after the two clocks of synchronisation.
+
+The timing of test mode is summarised below.
+
+===========================================  ===================================================
+Event                                        Response
+===========================================  ===================================================
+tm_en sampled high at clock 0                outputs follow normal mode through clock 1; segment 0 from clock 2
+last segment ends (clock 257)                tm_done rises at clock 258, code 0, chop_en high
+tm_en sampled low at clock F                 test outputs hold through clock F + 1; normal mode from clock F + 2
+tm_en low at one or more sampled edges       the sequence restarts at segment 0 when tm_en returns
+rst_n low                                    every output low at once; the sequence restarts
+===========================================  ===================================================
+
+Note that a low pulse of tm_en shorter than one clock period may fall
+between two edges and then has no effect.
+
+9.3 Verification and implementation
+-----------------------------------
+
+Two Icarus testbenches check the controller (`make logic`, or the logic
+bench of signoff/blechop.toml). tb/blechop_ctrl_tb.sv drives the real-number
+model blechop_model from the controller. It compares every output on every
+clock with a reference, checks the order, length, chop state and strobe of
+the eight segments from the outputs alone, and checks entry, exit and two
+restarts (tm_en low for three clocks in segment 5 and for one clock in
+segment 2). At each strobe the model output must lie within 3 % of the
+step (31 mV) of the segment's code times 2 x 30 uA x 20 kOhm x
+(1 - 20/156.25). It prints failures, the number of mismatches.
+
+tb/blechop_ctrl_reset_tb.sv applies reset before the first clock edge with
+every input unknown, drives the inputs one clock before reset is released,
+and samples all six outputs twice a clock through normal mode, the whole
+test sequence, and a second reset in the middle of the sequence. It prints
+unknown_outputs, the number of output bits seen unknown or floating.
+
+The stepmatch bench runs the whole sequence on the transistors, with the
+controller co-simulated in ngspice through d_cosim (Icarus) and the
+wrapper tb/blechop_ctrl_cosim.sv. Its inputs pass adc_bridge thresholds at
+0.3 and 0.7 of VDIG, and its outputs drive the IP through dac_bridge at
+VDIG with 1 ns edges and 500 Ohm. The bench finds each step from the
+strobes, and the step_match row is its chopping-on half (section 7).
+
+The controller is built by the kit's stock OpenROAD flow (flow/, ``make
+flow``) with slow and fast corners and a 5 % derate; doc/flow.rst gives its
+constraints and settings. The table gives the slack and route
+violations of the CI run of commit 008f3a4 and the cell counts and areas of the same flow
+run by ``make flow``, which printed the same slack.
+
+============================  ==============
+Figure                        Value
+============================  ==============
+standard cells                83
+flip-flops                    16
+cell area                     1400.7 um2
+die                           95.8 um x 95.8 um
+setup slack, worst corner     4.165 ns
+hold slack, worst corner      0.125 ns
+route violations              0
+============================  ==============
+
+.. image:: plots/blechop_ctrl_layout.png
+   :width: 40 %
+
+10. Real-number model
+=====================
+
+blechop_model (model/blechop_model.sv) takes the code at each rising CLK
+edge and gives OUTP - OUTN as a real. Each half obeys C dv/dt = -v/R +
+I code, so the differential output has the time constant R_FB C_FB and
+tends to 2 I_UNIT R_FB code. For T_HOLD after each edge the current is off
+and the output decays, and for the rest of the clock it conducts. Both
+intervals are solved exactly at every edge. The output is this waveform
+delayed by T_EXCESS, plus the residual offset V_OFFSET, a chop ripple of
+V_RIPPLE that changes sign on every clock with chopping on, and a seeded
+white noise whose in-band rms is V_NOISE. doc/model.rst gives the equations
+and the second-order three-level modulator that drives the SNR record.
+
+The model bench (model/model_bench.py) takes every parameter from runs that
+it makes itself at each corner, with the core extracted and the other
+blocks on their schematics: I_UNIT from a DC run of bias and DAC, R_FB and
+C_FB from an .ac run of blechop_fb, T_HOLD from blechop_clkgen driving
+bias and DAC, T_EXCESS, V_OFFSET and V_RIPPLE from its own whole-circuit
+step (16 clocks of code 0, 32 of +1, chopping on), and V_NOISE from a
+whole-circuit .noise at code +1, so the DAC and its bias count. The model
+then runs the same drive, and model_agreement compares its step with the
+transistors'. The table gives the parameters and figures of the CI run of commit 008f3a4.
+
+========================  ========  ========  ========  ========
+Parameter or figure       tt        ss_hot    ss_cold   ff_cold
+========================  ========  ========  ========  ========
+I_UNIT (uA)               29.76     24.65     26.94     37.82
+R_FB (kOhm)               20.00     22.34     21.79     17.83
+C_FB (pF)                 40.06     44.08     44.05     36.06
+T_HOLD (ns)               23.50     29.23     24.63     18.91
+T_EXCESS (ns)             32.63     51.10     36.84     21.58
+V_OFFSET (uV)             18.7      19.8      17.1      16.8
+V_RIPPLE (uV)             -112.6    -180.4    -133.5    -93.6
+V_NOISE (uVrms)           10.64     12.95     9.28      9.35
+model step (V)            0.9971    0.8680    0.9615    1.1794
+transistor step (V)       0.9998    0.8703    0.9636    1.1822
+agreement (%)             0.268     0.263     0.215     0.235
+SNR (dB)                  90.05     87.65     90.85     91.99
+========================  ========  ========  ========  ========
+
+The model bench's step is shorter than the function bench's (32 clocks of
++1, of which the last 16 are averaged), so its transistor step is not yet
+settled to the function bench's figure; the agreement compares model and
+transistors over the same drive and windows.
+
+The model's noise sets its SNR, which misses the 95 dB stretch row at every
+corner. With V_NOISE set to 0 the tt record gives 97.67 dB (doc/model.rst).
+The planted DAC filter slip (tests/faults/dac_filter_slip.patch, the NMOS
+gate-line filter device drawn 20 um long where 200 um is due) fails the
+noise row and moves V_NOISE at tt from 10.64 to 22.02 uVrms and the SNR from
+90.05 to 84.34 dB (signoff sim of the noise and model benches on a patched
+copy, doc/model.rst section 5).
+
+11. Typical curves
+==================
 
 The curves below were written by doc/plots/make_plots.py from the raw files
-of the same CI run of commit c0254c8.
+of the CI run of commit 008f3a4: the step at each corner, the differential
+loop gain, and the test sequence at tt with the controller co-simulated.
 
 .. image:: plots/function_step.png
 
 .. image:: plots/loop_gain.png
 
-8. Limitations
-==============
+.. image:: plots/test_mode.png
 
-Only the core is drawn; the bias, DAC, clock generator and feedback network
-are schematics without wire loads, so signoff reports every row as met on
-the schematic even where the row's bench simulates the extracted core. The
-operating points of every bench come from a power-up transient, because
-ngspice finds no DC operating point of the whole circuit (design notes 2.4,
-4.4 and 4.13), and every bench puts 10 fF from each node to ground so that
-the power-up converges with the extracted core (design notes 4.17 and
-4.21). Those shunts lower the tt step from 1.033 V to 1.014 V. The static
-benches start the DAC latch at code +1 by ``.ic`` and check the code they
-reach; the clocked benches power up at code 0 with UP and DN held high. At
-ff_cold the offset bench's mismatch sample 5 stops in its power-up, so the
-offset row stays open. At the corner crossings the HOLD width leaves its 16
-to 26 ns range (design notes 3.6), and at ff_cold switching kicks some
-clock-generator and DAC nodes past the rails (doc/device_voltages.rst).
-The open rows and parts are listed in signoff/pending.
+12. Limitations
+===============
+
+Only the core is drawn. The bias, DAC, clock generator and feedback network
+are schematics without wire loads, so signoff reports every whole-circuit
+row as met on the schematic even where its bench simulates the extracted
+core. The operating points of every bench come from a power-up transient,
+because ngspice finds no DC operating point of the whole circuit (design
+notes 2.4, 4.4 and 4.13), and every bench puts 10 fF from each node to
+ground so that the power-up converges with the extracted core (design notes
+4.17 and 4.21). Those shunts lower the tt step from 1.033 V to 1.014 V. The
+static benches start the DAC latch at code +1 by ``.ic`` and check the code
+they reach; the clocked benches power up at code 0.
+
+The following are not met, and signoff/pending lists each with its reason.
+
+- Offset at ff_cold: mismatch sample 5 stops in its power-up transient, so
+  the offset row has five of six samples there (design notes 4.21).
+- The model's SNR misses its 95 dB stretch row at every corner, because the
+  model carries the circuit's own in-band noise (section 10).
+- The HOLD width of the holdtiming bench, whose DAC load on HOLD is a
+  stand-in at code 0, differs from the width that the model bench reads
+  with the real DAC at code +1 (23.50 ns at tt, 29.23 ns at ss_hot against
+  the 26 ns of hold_width_max; design notes 6.1). At the corner crossings
+  the HOLD width also leaves its 16 to 26 ns range (design notes 3.6).
+- At ff_cold switching kicks some clock-generator and DAC nodes past the
+  rails (doc/device_voltages.rst).
+- CI takes longer than its aim of 30 minutes and 200 CPU minutes
+  (35.2 minutes and 250.9 CPU
+  minutes on 8 cores in the CI run of commit 008f3a4)..

@@ -110,37 +110,16 @@ of the signal. The testbench fails if an integrator leaves +-8.
 4. Results
 ==========
 
-The figures below were printed by ``signoff sim signoff/blechop.toml model
---corner CORNER --out build/model_CORNER`` (``make model CORNER=...``), with
-blechop_core extracted and the other blocks on their schematics.
-The model step, the agreement and the SNR come from the model, and the
-transistor step from the schematic blocks with the extracted core.
-
-==========================  ========  ========  ========  ========  =========
-Figure                      tt        ss_hot    ss_cold   ff_cold   Unit
-==========================  ========  ========  ========  ========  =========
-I_UNIT                      29.765    24.652    26.938    37.822    uA
-R_FB                        20.000    22.339    21.788    17.834    kOhm
-C_FB                        40.057    44.082    44.055    36.055    pF
-T_HOLD (HOLD width)         23.500    29.227    24.630    18.905    ns
-hold from the DAC's charge  23.774    29.671    24.955    19.097    ns
-T_EXCESS                    32.633    51.096    36.843    21.578    ns
-V_OFFSET                    0.0187    0.0198    0.0171    0.0168    mV
-V_RIPPLE                    -0.114    -0.180    -0.134    -0.095    mV
-V_NOISE                     10.635    12.948    9.284     9.350     uVrms
-model step                  0.99713   0.86800   0.96150   1.17940   V
-transistor step             0.99979   0.87030   0.96358   1.18220   V
-agreement                   0.267     0.263     0.215     0.235     % (max 2)
-SNR                         90.05     87.65     90.85     91.99     dB (95, stretch)
-CPU time of the bench       347       321       335       369       s
-==========================  ========  ========  ========  ========  =========
-
+The parameters and figures of the model bench at each corner are given in
+the datasheet (doc/datasheet.rst, section 10), from the CI run of commit
+008f3a4. ``signoff sim signoff/blechop.toml model --corner CORNER`` printed the
+same figures before that run.
 The SNR stretch row is missed at every corner. V_NOISE against a sine of
 0.5 of the unit code sets it: with V_NOISE set to 0 and the other tt
-parameters, the same record gives 97.67 dB. The bench takes 5.3 to 6.2 CPU
-minutes a corner, of which the transistor step takes about 200 s, the two
-.noise states about 75 s, the clocked HOLD run 35 to 45 s and the SNR
-record in Icarus about 25 s.
+parameters, the same record gives 97.67 dB. The bench took 5.3 to 6.2 CPU
+minutes a corner in those runs, of which the transistor step took about
+200 s, the two .noise states about 75 s, the clocked HOLD run 35 to 45 s
+and the SNR record in Icarus about 25 s.
 
 5. Planted fault
 ================

@@ -8,11 +8,19 @@ class-AB output, Miller compensation, continuous-time CMFB and 3.2 MHz
 voltage chopping. Each side feeds back through 20 kOhm in parallel with
 40 pF, which sets a 200 kHz pole and a nominal step of 1.05 V from code 0 to
 code +1. It works from 2.7 to 3.6 V and from -40 to 105 C, with sg13_hv MOS,
-rppd and rsil resistors and cap_cmim.
+rppd and rsil resistors and cap_cmim. A test-mode controller in
+SystemVerilog (blechop_ctrl) passes the modulator's codes in normal
+operation and steps the IP through codes 0, +1, 0 and -1 with chopping off
+and then on for a tester, and a SystemVerilog real-number model
+(blechop_model) gives the output from the code with parameters taken from
+block runs at each corner.
 
 ## 1. Block diagram
 
 ```
+ tm_en, up_in, dn_in, chop_in ──► blechop_ctrl ──► strobe, tm_done (tester)
+                                      │
+                                      ▼
  CLK, CHOP_EN, CHOP_SEL ──► blechop_clkgen ──► PH1 PH1B PH2 PH2B ───────────┐
  (VDIG logic)                     └──────────► HOLD HOLDB ──┐              │
                                                             ▼              ▼
@@ -30,55 +38,61 @@ that window.
 
 The table gives every row with its worst figure at each corner (tt at
 3.3 V and 27 C; ss_hot and ss_cold at 2.7 V, 105 C and -40 C; ff_cold at
-3.6 V and -40 C). All figures come from the CI run of commit c0254c8 on a
+3.6 V and -40 C). All figures come from the CI run of commit 008f3a4 on a
 clean clone (`make test`): `signoff run signoff/blechop_core.toml`, which
 printed SIGNOFF PASS (zero DRC errors in the kit's KLayout deck, an LVS
 match, and the core gain row on the extracted core), and `signoff run
-signoff/blechop.toml`, which printed SIGNOFF OPEN. In the whole-circuit
-benches the core is the extracted one (wiring capacitance, parasitics "c")
-and the bias, DAC, clock generator and feedback network are schematics;
-signoff prints "met on the schematic" for these rows because those four
-blocks are not drawn. The last column says what each bench simulates. The
-benches put 10 fF from every node to ground for convergence, which lowers
-the tt step from 1.033 V to 1.014 V (design notes 4.21). Rows that are not
-met or not built are listed, with their reasons, in
-[signoff/pending](signoff/pending): at ff_cold the offset bench's mismatch
-sample 5 stopped in its power-up, so the offset row is open.
+signoff/blechop.toml`, which printed SIGNOFF OPEN because the offset row is
+open. In the whole-circuit benches the core is the extracted one (wiring
+capacitance, parasitics "c") and the bias, DAC, clock generator and
+feedback network are schematics; signoff prints "met on the schematic" for
+these rows because those four blocks are not drawn. The last column says
+what each figure comes from. The benches put 10 fF from every node to
+ground for convergence, which lowers the tt step from 1.033 V to 1.014 V
+(design notes 4.21). Rows that are not met, and parts not yet built, are
+listed with their reasons in [signoff/pending](signoff/pending).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | simulated |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|
-| step, tt (main_function_typ) | 1.00 to 1.10 V | 1.014 V | - | - | - | whole, core extracted |
-| step (main_function) | 0.60 to 1.60 V | 1.014 V | 0.896 | 0.989 | 1.189 | whole, core extracted |
-| supply power (power) | at most 4 mW (tt) | 2.09 mW | - | - | - | whole, core extracted |
-| loop phase margin (loop_pm) | at least 50 deg | 80.1 deg | 73.1 | 76.6 | 82.9 | whole, core extracted |
-| common-mode loop phase margin (cmfb_pm) | at least 45 deg | 70.2 deg | 67.8 | 71.5 | 71.7 | whole, core extracted |
-| output noise (noise) | at most 16 uVrms | 10.64 uVrms | 12.95 | 9.28 | 9.35 | whole, core extracted |
-| residual offset, worst of 6 seeds (offset) | at most 1.5 mV | 0.395 mV | 0.415 | 0.414 | 0.386 (5 of 6; sample 5 stopped) | whole, core extracted |
-| pattern error (pattern) | at most 0.2 % | 0.025 % | 0.039 | 0.024 | 0.024 | whole, core extracted |
-| step match (step_match) | at most 2 % | 0.0006 % | 0.0026 | 0.0013 | 0.0001 | whole, core extracted |
-| test-mode step (step_reported) | reported | 1.014 V | 0.897 | 0.991 | 1.188 | whole, core extracted |
-| start-up settling (startup) | at most 20 us | 13.5 us | 18.9 | 15.2 | 9.3 | whole, core extracted |
-| open-loop gain (stretch) (open_loop_gain) | at least 70 dB | 103.6 dB | 97.4 | 103.3 | 106.1 | whole, core extracted |
+| step, tt (main_function_typ) | 1.00 to 1.10 V | 1.014 V | - | - | - | whole circuit, core extracted |
+| step (main_function) | 0.60 to 1.60 V | 1.014 V | 0.896 | 0.989 | 1.189 | whole circuit, core extracted |
+| supply power (power) | at most 4 mW (tt) | 2.09 mW | - | - | - | whole circuit, core extracted |
+| loop phase margin (loop_pm) | at least 50 deg | 80.1 deg | 73.1 | 76.6 | 82.9 | whole circuit, core extracted |
+| common-mode loop phase margin (cmfb_pm) | at least 45 deg | 70.2 deg | 67.8 | 71.5 | 71.7 | whole circuit, core extracted |
+| output noise (noise) | at most 16 uVrms | 10.64 uVrms | 12.95 | 9.28 | 9.35 | whole circuit, core extracted, .noise estimate |
+| residual offset, worst of 6 seeds (offset) | at most 1.5 mV | 0.395 mV | 0.415 | 0.414 | 0.386 (5 of 6; sample 5 stopped) | whole circuit, core extracted |
+| pattern error (pattern) | at most 0.2 % | 0.030 % | 0.037 | 0.035 | 0.026 | whole circuit, core extracted |
+| step match, test mode (step_match) | at most 2 % | 0.0015 % | 0.0019 | 0.0043 | 0.0002 | whole circuit, core extracted, controller co-simulated |
+| test-mode step (step_reported) | reported | 1.014 V | 0.898 | 0.991 | 1.189 | whole circuit, core extracted, controller co-simulated |
+| start-up settling (startup) | at most 20 us | 13.5 us | 18.9 | 15.2 | 9.3 | whole circuit, core extracted |
+| open-loop gain, stretch (open_loop_gain) | at least 70 dB | 103.6 dB | 97.4 | 103.3 | 106.1 | whole circuit, core extracted |
+| model step against transistors (model_agreement) | at most 2 % | 0.27 % | 0.26 | 0.21 | 0.23 | model against whole circuit, core extracted |
+| model SNR, stretch (model_snr) | at least 95 dB | 90.0 dB | 87.7 | 90.9 | 92.0 | model |
+| controller testbench failures (logic_bench) | 0 | 0 | - | - | - | RTL and model, Icarus |
+| controller unknown outputs after reset (logic_reset) | 0 | 0 | - | - | - | RTL, Icarus |
+| controller setup slack (flow_setup) | at least 0 ns | 4.165 ns | - | - | - | routed, slow and fast, 5 % derate |
+| controller hold slack (flow_hold) | at least 0 ns | 0.125 ns | - | - | - | routed, slow and fast, 5 % derate |
+| controller route violations (flow_route) | 0 | 0 | - | - | - | routed |
 | core open-loop gain (core_gain, blechop_core) | at least 70 dB | 120.2 dB | 114.8 | 120.2 | 120.8 | core alone, extracted |
 | DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.158 % | 0.145 | 0.176 | 0.165 | DAC, schematic |
 | DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 146 mV | 155 | 121 | 141 | DAC, schematic |
 | HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | clock generator, schematic |
-| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
-| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
+| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic, stand-in DAC load |
+| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic, stand-in DAC load |
 | chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
 | chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
 | old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | clock generator, schematic |
 | HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | clock generator, schematic |
 | HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | clock generator, schematic |
-| model_agreement, model_snr (stretch) | at most 2 %, at least 95 dB | not built | | | | |
-| logic_bench, logic_reset, flow rows | see the specification | not built | | | | |
 
-The step_match row is met with codes driven from the bench. It stays open
-in signoff/pending until the test-mode controller drives them. The corner
-crossings are recorded in [doc/crossings.rst](doc/crossings.rst).
+The model bench reads a wider HOLD with the real DAC as its load (23.50 ns
+at tt, 29.23 ns at ss_hot) than the holdtiming bench with its stand-in
+load; signoff/pending lists it as hold_width_dac_load. The corner
+crossings are recorded in [doc/crossings.rst](doc/crossings.rst), and the
+model's parameters at each corner in doc/datasheet.rst section 10.
 
 The drawn core (layout/blechop_core.py, 282.0 um by 193.2 um) is pictured
-below; doc/datasheet.rst section 6 describes its matching.
+below; doc/datasheet.rst section 8 describes its matching.
 
 ![drawn core](doc/plots/blechop_core_layout.png)
 
@@ -99,9 +113,12 @@ The top level, circuit/blechop.spice, has these ports.
 ## 4. Tools and commands
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest, KLayout's Python module klayout.db
-(`$PYTHON_EXE`, else `python3`), GNU make and patch, and `signoff`, the
-project's sign-off command, which must be installed. The last line of
+Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng library for d_cosim),
+Yosys with its slang frontend, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib only for the
+plots), KLayout's Python module klayout.db (`$PYTHON_EXE`, else `python3`),
+GNU make and patch, and `signoff`, the project's sign-off command, which
+must be installed. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list.
 
@@ -112,13 +129,16 @@ A fresh machine needs two commands: `make sim` runs the main job and
 |---|---|
 | `make sim` | runs the function bench at tt and prints the step and the supply power |
 | `make test` | builds the drawn core (`make layout`), runs the measurement and bench tests, then `signoff run signoff/blechop_core.toml` (DRC, LVS and the core gain row on the extracted core) and `signoff run signoff/blechop.toml` (every row, with the core extracted), then prints each bench's run time and signoff/pending |
+| `make model CORNER=tt` | runs the model bench at one corner: block runs, its own transistor step, the model's step and SNR |
+| `make logic` | runs the controller's self-checking testbench and reset test in Icarus |
+| `make flow` | takes the controller through the kit's stock OpenROAD flow in build/flow and prints slack and route violations |
 | `make layout` | writes build/gds/blechop_core.gds from layout/blechop_core.py (klayout.db and the kit's PCells); GDS is never committed |
 | `make layout-plot` | draws doc/plots/blechop_core_layout.png from that GDS |
 | `make bench BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make crossings` | runs the block, start-up, loop, hold-timing and function benches at the three corner crossings of benches/crossings.toml, outside CI (doc/crossings.rst) |
 | `make devices` | lists the largest VGS, VDS and VGD of every device at ff_cold, clocked, into doc/device_voltages.rst, outside CI |
 
-A whole `make test` took 39.3 minutes of wall time and 283 CPU minutes on 8 cores in the CI run of commit c0254c8 (its simulations ran 275 minutes, from `make times`: offset 75.8, stepmatch 68.4, pattern 67.7), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
+A whole `make test` took 35.2 minutes of wall time and 250.9 CPU minutes on 8 cores in the CI run of commit 008f3a4 (bench minutes from benches/run_times.py on that run's folders: offset 66.9 in 24 runs, stepmatch 53.6, pattern 33.9, model 21.0, function 20.7), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
 `.ci/run` installs the packages, checks for the tools and the klayout module, and calls `make test`.
 
 ## 5. Files
@@ -127,7 +147,11 @@ A whole `make test` took 39.3 minutes of wall time and 283 CPU minutes on 8 core
 |---|---|
 | circuit/ | one subcircuit a file: blechop_bias, blechop_dac, blechop_core, blechop_clkgen, blechop_fb, and the top level blechop with its open variant blechop_open for the static benches |
 | benches/ | ngspice decks for every row, the block benches, the crossings configuration, measure.py, which computes the figures, and run_times.py |
+| rtl/ | blechop_ctrl.sv, the test-mode controller |
+| tb/ | the controller's testbench, reset test and their runner, and the wrapper that co-simulates it in ngspice |
+| model/ | blechop_model.sv, the modulator and testbenches that drive it, the model bench and its decks |
+| flow/ | the stock OpenROAD flow configuration of the controller, its constraints, run and timing scripts |
 | layout/ | blechop_core.py, the klayout.db script that draws the core, and plot_layout.py, which draws its picture |
 | signoff/ | the two configurations (blechop_core for the drawn core alone, blechop for the whole circuit), the locked limits and the pending list |
 | tests/ | measurement and bench tests with their cases, and the planted faults (tests/faults) that the configurations apply to a copy |
-| doc/ | datasheet.rst, design_review.rst (plan review), design_notes.rst (failures met and their fixes), crossings.rst and device_voltages.rst |
+| doc/ | datasheet.rst, model.rst, flow.rst, design_review.rst (plan review), design_notes.rst (failures met and their fixes), crossings.rst and device_voltages.rst, and the plots with their script |
