@@ -219,7 +219,7 @@ commit 008f3a4.
 Fault                               Block                Caught by
 ==================================  ===================  ===========================================
 hold_resistor_slip.patch            clock generator      hold_width_min, 2.44 ns at ff_cold
-dac_filter_slip.patch               DAC gate-line filter noise, 27.11 uVrms at ss_hot
+dac_filter_slip.patch               DAC filter           noise, 27.11 uVrms at ss_hot
 logic_chop_bit_slip.patch           controller RTL       logic_bench, 515 failures
 layout_wiring_slip.patch            drawn core           LVS, FOLDA and FOLDB unmatched
 ==================================  ===================  ===========================================
