@@ -197,8 +197,8 @@ HOLD falls after CLK                 at least 14 ns      17.65 ns    22.04      
 (a) At ff_cold five of six samples: sample 5 stopped in its power-up
 transient, and the offset row is open in signoff/pending. (b) The core
 alone in unity feedback with 10 pF loads (coregain bench,
-signoff/blechop_core.toml). (c) Schematic, with stand-ins for the DAC
-gates on HOLD at code 0 (section 12).
+signoff/blechop_core.toml). (c) Schematic, without node shunts, with
+stand-ins for the DAC gates on HOLD (section 12).
 
 Power is bound at tt only, and the step at tt to the narrower range. The
 noise is a .noise estimate at code +1 held static, in both chop states,
@@ -401,7 +401,7 @@ The model bench (model/model_bench.py) takes every parameter from runs that
 it makes itself at each corner, with the core extracted and the other
 blocks on their schematics: I_UNIT from a DC run of bias and DAC, R_FB and
 C_FB from an .ac run of blechop_fb, T_HOLD from blechop_clkgen driving
-bias and DAC, T_EXCESS, V_OFFSET and V_RIPPLE from its own whole-circuit
+bias and DAC with the same 10 fF node shunts as the transistor step, T_EXCESS, V_OFFSET and V_RIPPLE from its own whole-circuit
 step (16 clocks of code 0, 32 of +1, chopping on), and V_NOISE from a
 whole-circuit .noise at code +1, so the DAC and its bias count. The model
 then runs the same drive, and model_agreement compares its step with the
@@ -460,7 +460,8 @@ core. The operating points of every bench come from a power-up transient,
 because ngspice finds no DC operating point of the whole circuit (design
 notes 2.4, 4.4 and 4.13), and every bench puts 10 fF from each node to
 ground so that the power-up converges with the extracted core (design notes
-4.17 and 4.21). Those shunts lower the tt step from 1.033 V to 1.014 V. The
+4.17 and 4.21). Those shunts lower the tt step from 1.033 V to 1.014 V, because they
+lengthen HOLD. The
 static benches start the DAC latch at code +1 by ``.ic`` and check the code
 they reach; the clocked benches power up at code 0.
 
@@ -470,11 +471,13 @@ The following are not met, and signoff/pending lists each with its reason.
   the offset row has five of six samples there (design notes 4.21).
 - The model's SNR misses its 95 dB stretch row at every corner, because the
   model carries the circuit's own in-band noise (section 10).
-- The HOLD width of the holdtiming bench, whose DAC load on HOLD is a
-  stand-in at code 0, differs from the width that the model bench reads
-  with the real DAC at code +1 (23.50 ns at tt, 29.23 ns at ss_hot against
-  the 26 ns of hold_width_max; design notes 6.1). At the corner crossings
-  the HOLD width also leaves its 16 to 26 ns range (design notes 3.6).
+- The 10 fF node shunts that the clocked benches need for their power-up
+  also load the clock generator's internal nodes and lengthen HOLD from
+  20.50 ns to 23.50 ns at tt and to 29.23 ns at ss_hot, above the 26 ns of
+  hold_width_max (design notes 6.1). The clocked figures of section 7 and
+  the model's T_HOLD are taken with that longer HOLD; the hold-timing rows
+  are judged without shunts. At the corner crossings the HOLD width also
+  leaves its 16 to 26 ns range (design notes 3.6).
 - At ff_cold switching kicks some clock-generator and DAC nodes past the
   rails (doc/device_voltages.rst).
 - CI takes longer than its aim of 30 minutes and 200 CPU minutes

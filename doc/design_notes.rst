@@ -768,19 +768,29 @@ folder absolute, and a test runs it with a relative folder.
 6. Model
 ========
 
-6.1 Hold width taken without the DAC
-------------------------------------
+6.1 Hold width and the node shunts
+----------------------------------
 
 The first model bench took T_HOLD from the clock generator alone with the
 60 fF HOLD loads of clkgen_block (20.51 ns at tt), and the model's step came
 out 1.98 % above the transistors'. With blechop_clkgen driving the bias and
-DAC at code +1 (model/decks/model_hold.sp), HOLD is 23.50 ns wide at tt and
-the agreement is 0.27 %. The DAC's delivered charge gives a hold of
-23.77 ns at tt, close to that width. The holdtiming bench, whose stand-in
-DAC gates on HOLD sit at code 0, reads 20.52 ns at tt and 25.08 ns at
-ss_hot, where the DAC-loaded run reads 29.23 ns, above the 26 ns of
-hold_width_max. The cause of the difference between the two benches was
-not found, and signoff/pending lists it as hold_width_dac_load.
+DAC at code +1 (model/decks/model_hold.sp), HOLD was 23.50 ns wide at tt
+and the agreement 0.27 %, while the holdtiming bench, with stand-ins for
+the DAC gates on HOLD, reads 20.52 ns at tt and 25.08 ns at ss_hot, where
+the model's run reads 29.23 ns, above the 26 ns of hold_width_max.
+
+The DAC load is not the cause. The holdtiming bench with the real bias and
+DAC at code +1 in place of the stand-ins read 23.50 ns at tt with 10 fF
+node shunts (cshunt, as the model's run and every clocked bench use) and
+20.50 ns without them (signoff sim holdtiming at tt on a copy of the
+bench). The shunts load every internal node of the clock generator,
+including its RC one-shot and delay chain, and lengthen HOLD by 3 ns at
+tt. That is also why the tt step fell from 1.033 V to 1.014 V when the
+clocked benches took the shunts (note 4.21): the hold factor moves from
+1 - 20.5/156.25 to 1 - 23.5/156.25, 2.2 % lower. The clocked benches and
+the model therefore run with a HOLD longer than the circuit's own, which
+the holdtiming rows judge without shunts. signoff/pending lists it as
+hold_width_node_shunts until the power-up converges without them.
 
 6.2 HOLD run power-up at ff_cold
 --------------------------------

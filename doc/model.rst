@@ -80,6 +80,11 @@ V_NOISE   0         benches/noise.sp     in-band noise of the noise row, code +1
 SEED      1                              noise seed
 ========  ========  ===================  ==============================================================
 
+The HOLD run uses the 10 fF node shunts of the clocked benches, which
+lengthen HOLD by about 3 ns at tt against the clock generator without them
+(design notes 6.1), so T_HOLD is the HOLD of the transistor step that the
+model is compared with.
+
 model_step.sp is the whole circuit clocked as in the function bench
 (benches/clocked.inc, reltol 1e-3), 16 clocks of code 0 and then 32 of +1,
 with chopping from the second clock. The model runs the same drive in

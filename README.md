@@ -77,17 +77,19 @@ listed with their reasons in [signoff/pending](signoff/pending).
 | DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.158 % | 0.145 | 0.176 | 0.165 | DAC, schematic |
 | DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 146 mV | 155 | 121 | 141 | DAC, schematic |
 | HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | clock generator, schematic |
-| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic, stand-in DAC load |
-| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic, stand-in DAC load |
+| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
+| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
 | chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
 | chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
 | old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | clock generator, schematic |
 | HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | clock generator, schematic |
 | HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | clock generator, schematic |
 
-The model bench reads a wider HOLD with the real DAC as its load (23.50 ns
-at tt, 29.23 ns at ss_hot) than the holdtiming bench with its stand-in
-load; signoff/pending lists it as hold_width_dac_load. The corner
+The 10 fF node shunts of the clocked benches also lengthen HOLD, from
+20.50 ns to 23.50 ns at tt (29.23 ns at ss_hot), so the clocked figures and
+the model are taken with a HOLD longer than the one that the holdtiming
+rows judge without shunts; signoff/pending lists it as
+hold_width_node_shunts (design notes 6.1). The corner
 crossings are recorded in [doc/crossings.rst](doc/crossings.rst), and the
 model's parameters at each corner in doc/datasheet.rst section 10.
 
