@@ -482,4 +482,5 @@ The following are not met, and signoff/pending lists each with its reason.
   rails (doc/device_voltages.rst).
 - CI takes longer than its aim of 30 minutes and 200 CPU minutes
   (35.2 minutes and 250.9 CPU
-  minutes on 8 cores in the CI run of commit 008f3a4)..
+  minutes on 8 cores in the CI run of commit 008f3a4, 38.4 and 272.5 in
+  that of commit f630c3a)..
