@@ -34,8 +34,10 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-* Every bench holds UP and DN high through the power-up, which is code 0, and
-* the latch starts holding both. The level shifters start at 0 V, which is
+* The function, pattern and offset benches hold UP and DN high through the
+* power-up, which is code 0, and the latch starts holding both. In the
+* stepmatch bench the controller holds both low in reset instead, also code
+* 0; that bench runs without mismatch, and it powered up at every corner. The level shifters start at 0 V, which is
 * their state with the input high, so a latch that opens during the power-up
 * loads both codes again. A start with both inputs low let one tt mismatch
 * seed power up at code +1, and a start that also set the shifters stopped
