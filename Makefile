@@ -101,3 +101,19 @@ crossings: layout | build
 
 clean:
 	rm -rf build
+
+# outside CI: BIAS_RDY and the gate lines on 1 ms and 10 ms supply ramps
+SLOW_RAMP     := benches/slow_ramp.toml
+SLOW_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+SLOW_JOBS     ?= 2
+
+.PHONY: slow-ramp
+slow-ramp: | build
+	rm -rf build/slow_ramp build/slow_ramp.log
+	mkdir -p build/slow_ramp
+	( for corner in $(SLOW_CORNERS); do echo "$(SLOW_RAMP) $$corner"; done; \
+	  for corner in $(CROSSING_CORNERS); do echo "$(CROSSINGS) $$corner"; done ) | \
+	xargs -P $(SLOW_JOBS) -L 1 sh -c '$(SIGNOFF) sim $$0 slow_ramp --corner $$1 \
+	  --out build/slow_ramp/$$1 > build/slow_ramp/$$1.log 2>&1'; status=$$?; \
+	cat build/slow_ramp/*.log > build/slow_ramp.log; grep -E "^slow_ramp [a-z_]+:" build/slow_ramp.log; \
+	exit $$status

@@ -721,6 +721,69 @@ def released(values, where):
 
 STARTUP_SIGNALS = ("ibias", "icell", "icellp", "vcm_out")
 STARTUP_CHECKS = ("vdd", "rdy", "rdyb", "linen", "linep")
+SUPPLY_STEP = 1e-3       # supply rise that still counts as rising, V
+SWITCH_KICK = 1e-6       # BIAS_RDY edge to the first judged line sample, s
+
+
+def first_release(vectors, name):
+    """First rise of BIAS_RDY and the worst gate-line errors from then to the end of the run.
+
+    The bypass switches kick the reference nodes by a few millivolts for some
+    tens of nanoseconds as they open, so the lines are judged from SWITCH_KICK
+    after the rise.
+    """
+    time = np.real(vector(vectors, "time", name))
+    supply = np.real(vector(vectors, "vdd", name))
+    rises = crossings(time, np.real(vector(vectors, "rdy", name)), 0.5 * supply[-1], rising=True)
+    if len(rises) == 0:
+        raise MeasureError(f"{name}: BIAS_RDY never rises")
+    after = time >= rises[0] + SWITCH_KICK
+    if not np.any(after):
+        raise MeasureError(f"{name}: the run ends within {SWITCH_KICK * 1e6:.3g} us of the release")
+    worst = {}
+    for key in ("linen", "linep"):
+        error = np.abs(np.real(vector(vectors, key, name)))
+        worst[key] = float(np.max(error[after]))
+        if worst[key] > LINE_TOLERANCE:
+            late = time[after][np.argmax(error[after])] - rises[0]
+            raise MeasureError(f"{name}: gate line {key} is {worst[key] * 1e3:.3g} mV off its reference "
+                               f"{late * 1e6:.3g} us after BIAS_RDY rose")
+    return rises[0], worst
+
+
+def rise_end(time, supply, moment, name):
+    """When the supply last rose before the moment, to within SUPPLY_STEP."""
+    level = np.interp(moment, time, supply) - SUPPLY_STEP
+    below = np.nonzero((time <= moment) & (supply < level))[0]
+    if len(below) == 0:
+        raise MeasureError(f"{name}: the supply never rose before {moment * 1e6:.3g} us")
+    index = below[-1]
+    span = supply[index + 1] - supply[index]
+    return time[index] + (level - supply[index]) / span * (time[index + 1] - time[index])
+
+
+def release_figures(vectors, name, label):
+    """Release time from the end of the rise it follows, the supply then and the held line errors."""
+    time = np.real(vector(vectors, "time", name))
+    supply = np.real(vector(vectors, "vdd", name))
+    rise, worst = first_release(vectors, name)
+    stop = rise_end(time, supply, rise, name)
+    return [(f"release_{label}_us", (rise - stop) * 1e6),
+            (f"release_{label}_vdd", float(np.interp(rise, time, supply))),
+            (f"line_{label}_n_mv", worst["linen"] * 1e3),
+            (f"line_{label}_p_mv", worst["linep"] * 1e3)]
+
+
+def paused_release(run, name):
+    """Figures of the paused ramp, which must release below full supply and hold the lines after."""
+    vectors = read_raw(os.path.join(run, name))
+    last = {key: float(np.real(vector(vectors, key, name))[-1]) for key in STARTUP_CHECKS}
+    released(last, name)
+    supply = np.real(vector(vectors, "vdd", name))
+    figures = release_figures(vectors, name, "pause")
+    if dict(figures)["release_pause_vdd"] > supply[-1] - 2 * SUPPLY_STEP:
+        raise MeasureError(f"{name}: BIAS_RDY rose only at full supply, so the pause shows nothing")
+    return figures
 
 
 def bench_startup(run):
@@ -750,9 +813,13 @@ def bench_startup(run):
         settle = max(settle_time(time, np.real(vector(vectors, key, name)), final[key],
                                  0.01 * abs(final[key]), ramp_end)
                      for key in STARTUP_SIGNALS)
+        _, worst = first_release(vectors, name)
         figures.append((f"release_{ramp}_us", release * 1e6))
         figures.append(("settle_us", max(settle, release) * 1e6))
-    return figures
+        figures.append((f"line_{ramp}_n_mv", worst["linen"] * 1e3))
+        figures.append((f"line_{ramp}_p_mv", worst["linep"] * 1e3))
+
+    return figures + paused_release(run, "startup_pause.raw")
 
 
 def bench_release(run):
@@ -772,11 +839,32 @@ def bench_release(run):
         if rises[0] < ramp_end:
             raise MeasureError(f"{name}: BIAS_RDY rose at {rises[0] * 1e6:.3g} us, "
                                f"before the supply stopped rising at {ramp_end * 1e6:.3g} us")
+        _, held = first_release(vectors, name)
         figures.append((f"release_{ramp}_us", (rises[-1] - ramp_end) * 1e6))
         for key in worst:
-            worst[key] = max(worst[key], abs(last[key]))
+            worst[key] = max(worst[key], abs(last[key]), held[key])
     figures.append(("line_n_mv", worst["linen"] * 1e3))
     figures.append(("line_p_mv", worst["linep"] * 1e3))
+    return figures + paused_release(run, "release_pause.raw")
+
+
+SLOW_RAMPS = ("1ms", "10ms")
+
+
+def bench_slow_ramp(run):
+    figures = []
+    for ramp in SLOW_RAMPS:
+        name = f"slow_ramp_{ramp}.raw"
+        vectors = read_raw(os.path.join(run, name))
+        time = np.real(vector(vectors, "time", name))
+        supply = np.real(vector(vectors, "vdd", name))
+        last = {key: float(np.real(vector(vectors, key, name))[-1]) for key in STARTUP_CHECKS}
+        released(last, name)
+        rise, worst = first_release(vectors, name)
+        figures += [(f"rdy_{ramp}_us", rise * 1e6),
+                    (f"rdy_{ramp}_vdd", float(np.interp(rise, time, supply))),
+                    (f"line_{ramp}_n_mv", worst["linen"] * 1e3),
+                    (f"line_{ramp}_p_mv", worst["linep"] * 1e3)]
     return figures
 
 
@@ -932,6 +1020,7 @@ BENCHES = {
     "startup": bench_startup,
     "dacmatch": bench_dacmatch,
     "release": bench_release,
+    "slow_ramp": bench_slow_ramp,
     "holdtiming": bench_holdtiming,
 }
 

@@ -1,4 +1,4 @@
-blechop release bench: BIAS_RDY and the DAC gate lines after power-up
+blechop release bench: BIAS_RDY and the DAC gate lines after power-up and a paused ramp
 *------------------------------------------------------------------------------
 * release.sp   BIAS_RDY release time and held gate-line error
 *------------------------------------------------------------------------------
@@ -37,6 +37,10 @@ let linep = v(xdac.vbp) - v(ib_dac)
 write release_step.raw vdd rdy rdyb linen linep
 meas tran full max v(vdd)
 set supply = "$&full"
+let resume = 140e-6 + (full - 2.6) / 5e3
+let finish = resume + 20e-6
+set resume = "$&resume"
+set finish = "$&finish"
 
 * fast
 alter @vdd[pwl] = [ 0 0 1e-6 $supply 1 $supply ]
@@ -55,5 +59,14 @@ let rdyb  = v(xdac.rdyb)
 let linen = v(xdac.vbn) - v(xdac.ndr)
 let linep = v(xdac.vbp) - v(ib_dac)
 write release_slow.raw vdd rdy rdyb linen linep
+
+* paused at 2.6 V, then on to full supply at 5 mV/us
+alter @vdd[pwl] = [ 0 0 100e-6 2.6 140e-6 2.6 $resume $supply 1 $supply ]
+tran 10n $finish 0 20n
+let rdy   = v(bias_rdy)
+let rdyb  = v(xdac.rdyb)
+let linen = v(xdac.vbn) - v(xdac.ndr)
+let linep = v(xdac.vbp) - v(ib_dac)
+write release_pause.raw vdd rdy rdyb linen linep
 .endc
 .end

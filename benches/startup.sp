@@ -1,4 +1,4 @@
-blechop startup bench: supply ramps of 1 us and 100 us, CLK idle
+blechop startup bench: supply ramps of 1 us and 100 us and a paused ramp, CLK idle
 *------------------------------------------------------------------------------
 * startup.sp   bias, DAC cell and output common mode settling
 *------------------------------------------------------------------------------
@@ -31,6 +31,10 @@ let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)
 let linep   = v(xopen.xdac.vbp) - v(ib_dac_d)
 let full    = v(vdd)
 set supply  = "$&full"
+let resume  = 140e-6 + (full - 2.6) / 5e3
+let finish  = resume + 20e-6
+set resume  = "$&resume"
+set finish  = "$&finish"
 write op.raw vdd ibias icell icellp vcm_out rdy rdyb linen linep
 
 * The cell currents are the filtered NMOS cell of the P side and PMOS cell of
@@ -63,5 +67,17 @@ let rdyb    = v(xopen.xdac.rdyb)
 let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)
 let linep   = v(xopen.xdac.vbp) - v(ib_dac_d)
 write startup_slow.raw vdd ibias icell icellp vcm_out rdy rdyb linen linep
+
+* Paused ramp, standing for any slower one. The supply stops at 2.6 V, above
+* the supply monitor's trip, long enough for BIAS_RDY to rise, then goes on to
+* full supply at 5 mV/us, below what the slope detector reacts to, so the
+* released gate lines have to hold while the references follow the supply.
+alter @vvdd[pwl] = [ 0 0 100e-6 2.6 140e-6 2.6 $resume $supply 1 $supply ]
+tran 50n $finish
+let rdy     = v(xopen.bias_rdy)
+let rdyb    = v(xopen.xdac.rdyb)
+let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)
+let linep   = v(xopen.xdac.vbp) - v(ib_dac_d)
+write startup_pause.raw vdd rdy rdyb linen linep
 .endc
 .end

@@ -11,15 +11,24 @@
 * MN2 is four MN1 wide, so I = 1 / (2 k' S R^2). R is 60 % rsil and 40 % rppd
 * by value: rsil alone overcorrects the mobility and leaves the DAC step high
 * when cold and low when hot.
-XMN1   nb   nb   VSS  VSS  sg13_hv_nmos w=12u l=8u ng=2
+XMN1   n1   nb   VSS  VSS  sg13_hv_nmos w=12u l=8u ng=2
 XMN2   nk   nb   ns   VSS  sg13_hv_nmos w=48u l=8u ng=8
 
-* stacked diode, so MN1 and MN2 see equal drain voltage
-XMNC1  nc   nc   nb   VSS  sg13_hv_nmos w=12u l=2u ng=2
+* Both mirrors are wide-swing cascodes. With the plain PMOS mirror, XMP2 saw
+* the whole supply change across its drain and the DAC reference moved 2 mV
+* from 2.5 to 3.6 V, which the filtered gate lines cannot follow.
+XMNC1  nb   nc   n1   VSS  sg13_hv_nmos w=12u l=2u ng=2
 XMNC2  pb   nc   nk   VSS  sg13_hv_nmos w=12u l=2u ng=2
+XMP1   p1   pb   VDD  VDD  sg13_hv_pmos w=32u l=8u ng=4
+XMP2   p2   pb   VDD  VDD  sg13_hv_pmos w=32u l=8u ng=4
+XMPC1  pb   pc   p1   VDD  sg13_hv_pmos w=32u l=2u ng=4
+XMPC2  nb   pc   p2   VDD  sg13_hv_pmos w=32u l=2u ng=4
 
-XMP1   pb   pb   VDD  VDD  sg13_hv_pmos w=32u l=8u ng=4
-XMP2   nc   pb   VDD  VDD  sg13_hv_pmos w=32u l=8u ng=4
+* cascode gates, 5 uA each, about 0.45 V across each mirror device
+XMP3   nc   pb   VDD  VDD  sg13_hv_pmos w=16u  l=8u ng=2
+XMNB   nc   nc   VSS  VSS  sg13_hv_nmos w=1.5u l=8u
+XMN3   pc   nb   VSS  VSS  sg13_hv_nmos w=6u   l=8u
+XMPB   pc   pc   VDD  VDD  sg13_hv_pmos w=4u   l=8u
 
 XRS1   ns   nr1  VSS  rsil w=0.5u l=232u b=0
 XRS2   nr1  nr2  VSS  rsil w=0.5u l=232u b=0
@@ -34,7 +43,7 @@ XRP1   nr3  VSS  VSS  rppd w=2u   l=49u  b=0
 * only the MS1 trickle remains.
 XMS1   st   VSS  VDD  VDD  sg13_hv_pmos w=0.5u l=100u
 XMS2   st   nb   VSS  VSS  sg13_hv_nmos w=12u  l=8u ng=2
-XMS3   pb   st   nc   VSS  sg13_hv_nmos w=1u   l=1u
+XMS3   pb   st   nb   VSS  sg13_hv_nmos w=1u   l=1u
 
 *------------------------------------------------------------------------------
 * Reference outputs, 30 uA for the DAC and 10 uA for the core
@@ -52,9 +61,9 @@ XMOCC  IB_CORE nc ocore VSS  sg13_hv_nmos w=12u l=2u ng=2
 *------------------------------------------------------------------------------
 * VCM divider with supply tap
 *------------------------------------------------------------------------------
-* 165 kOhm a side. The tap at 0.9 VDD feeds the supply monitor.
-XRCM1  VDD   vtap  VSS  rppd w=1u l=128u b=0
-XRCM2  vtap  VCM   VSS  rppd w=1u l=510u b=0
+* 165 kOhm a side. The tap at 0.85 VDD feeds the supply monitor.
+XRCM1  VDD   vtap  VSS  rppd w=1u l=191u b=0
+XRCM2  vtap  VCM   VSS  rppd w=1u l=447u b=0
 XRCM3  VCM   VSS   VSS  rppd w=1u l=638u b=0
 XCCM   VCM   VSS   cap_cmim w=80u l=80u
 
@@ -71,12 +80,17 @@ XCDU2  VDUMP  VSS    cap_cmim w=100u l=100u
 *------------------------------------------------------------------------------
 * Supply monitor
 *------------------------------------------------------------------------------
-* vtap is compared with nc (two gate-source drops), so the monitor trips near
-* VDD = 2.2 V and the DAC gate lines are never frozen while the supply is too
-* low for its mirrors. nc follows VDD below that, so a dip reads as low.
+* vtap is compared with nrep, two stacked gate-source drops fed from the bias,
+* so the monitor trips between 2.1 V (ff_hot) and 2.5 V (ss_cold), where the
+* reference chain and the DAC cascodes have long been saturated. nrep follows
+* VDD below that, so a dip reads as low. Past the trip the references move
+* less than 0.3 mV up to 3.6 V, so the gate lines need not follow a ramp.
+XMPR   nrep   pb    VDD    VDD  sg13_hv_pmos w=8u   l=8u
+XMRR1  nrep   nrep  nrm    VSS  sg13_hv_nmos w=3u   l=2u
+XMRR2  nrm    nrm   VSS    VSS  sg13_hv_nmos w=3u   l=8u
 XMCT   ctail  nb    VSS    VSS  sg13_hv_nmos w=1.2u l=8u
 XMCA   cout   vtap  ctail  VSS  sg13_hv_nmos w=4u   l=2u
-XMCB   cmir   nc    ctail  VSS  sg13_hv_nmos w=4u   l=2u
+XMCB   cmir   nrep  ctail  VSS  sg13_hv_nmos w=4u   l=2u
 XMCPA  cout   cmir  VDD    VDD  sg13_hv_pmos w=2u   l=2u
 XMCPB  cmir   cmir  VDD    VDD  sg13_hv_pmos w=2u   l=2u
 
@@ -87,16 +101,21 @@ XMLP2  vlow   vok   VDD    VDD  sg13_hv_pmos w=1u   l=0.45u
 XMLN2  vlow   vok   VSS    VSS  sg13_hv_nmos w=1u   l=0.45u
 
 *------------------------------------------------------------------------------
-* Ready delay, 1 uA into 5.8 pF
+* Ready delay, 1 uA into 2.9 pF
 *------------------------------------------------------------------------------
 * cdly is held at ground while the start-up is active, the supply is low or
 * the supply is still rising. The delay and the charging of the DAC gate
-* lines both run from the bias current and both swing about one cell
-* gate-source voltage, so the delay stays 1.5 to 2.5 times the lines'
-* settling at every corner.
-XMPD   cdly   pb    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
-XCDLY1 cdly   VSS   cap_cmim w=44u l=44u
-XCDLY2 cdly   VSS   cap_cmim w=44u l=44u
+* lines both run from the bias current, and the delay ends at least 3 us
+* after the lines have settled at every corner.
+*
+* The delay, slope and trip currents come from their own PMOS diode. Mirrored
+* straight from pb, the swings of cdly and trip kicked the bias by up to 1 mV
+* at the DAC reference just as the gate lines were released.
+XMN4   pd     nb    VSS    VSS  sg13_hv_nmos w=1.2u l=8u
+XMPE   pd     pd    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
+XMPD   cdly   pd    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
+XCDLY1 cdly   VSS   cap_cmim w=31u l=31u
+XCDLY2 cdly   VSS   cap_cmim w=31u l=31u
 XMRS   cdly   st    VSS    VSS  sg13_hv_nmos w=1u   l=1u
 XMRV   cdly   vlow  VSS    VSS  sg13_hv_nmos w=1u   l=1u
 
@@ -104,11 +123,11 @@ XMRV   cdly   vlow  VSS    VSS  sg13_hv_nmos w=1u   l=1u
 * bias) draws more than the 0.5 uA of XMSL through the 1:10 mirror, pulls
 * rising low and holds cdly reset, so a 100 us ramp keeps the delay reset to
 * its end. The diode current decays as 1/t once the supply stops, which
-* leaves 3 to 5 us after a ramp before the reset lets go, longest when hot.
+* leaves 4 to 10 us after a fast ramp before the reset lets go, longest at ss_hot.
 XCSL   VDD    slope cap_cmim w=53u l=53u
 XMSD   slope  slope  VSS   VSS  sg13_hv_nmos w=2u   l=4u
 XMSO   rising slope  VSS   VSS  sg13_hv_nmos w=20u  l=4u ng=10
-XMSL   rising pb     VDD   VDD  sg13_hv_pmos w=1.6u l=8u
+XMSL   rising pd     VDD   VDD  sg13_hv_pmos w=1.6u l=8u
 XMSIP  rrst   rising VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
 XMSIN  rrst   rising VSS   VSS  sg13_hv_nmos w=1u   l=0.45u
 XMRR   cdly   rrst   VSS   VSS  sg13_hv_nmos w=1u   l=1u
@@ -117,7 +136,7 @@ XMRR   cdly   rrst   VSS   VSS  sg13_hv_nmos w=1u   l=1u
 * density of the DAC reference diode, so cdly trips near the NMOS line's
 * own voltage and the delay keeps its ratio to the lines' charging across
 * supply, where a threshold at half the supply did not.
-XMTL   trip   pb    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
+XMTL   trip   pd    VDD    VDD  sg13_hv_pmos w=3.2u l=8u
 XMTD   trip   cdly  VSS    VSS  sg13_hv_nmos w=2.33u l=23u
 
 * trip floats until the bias runs, so it is tied to VDD by 50 fF. Left
@@ -160,6 +179,13 @@ CW17   rising    VSS  3f
 CW19   rrst      VSS  3f
 CW14   rdyn      VSS  3f
 CW18   BIAS_RDY  VSS  30f
+CWR1   nrep      VSS  3f
+CWR2   nrm       VSS  3f
+CWR3   pc        VSS  10f
+CWR4   n1        VSS  5f
+CWR5   p1        VSS  5f
+CWR6   p2        VSS  5f
+CWR7   pd        VSS  5f
 
 
 .ends blechop_bias

@@ -12,16 +12,21 @@
 * the full 30 uA. A third of that left each line's settling, charged through
 * the bypass, longer than the ready delay at ss_hot.
 XMDP    IB_DAC  IB_DAC  VDD   VDD  sg13_hv_pmos w=120u l=14u ng=4
-XMPM    ndr     IB_DAC  VDD   VDD  sg13_hv_pmos w=120u l=14u ng=4
+XMPM    pdm     IB_DAC  VDD   VDD  sg13_hv_pmos w=120u l=14u ng=4
+
+* XMPM is cascoded like the PMOS cells. Left with the supply across it, it
+* moved ndr by 1 mV from 2.5 to 3.6 V after the gate lines were released.
+XMPMC   ndr     vcp     pdm   VDD  sg13_hv_pmos w=48u l=1u  ng=4
 
 * NMOS reference with its own cascode, so its drain sits where the cells sit
 XMDNC   ndr     vcn     ndn   VSS  sg13_hv_nmos w=24u l=1u  ng=4
 XMDN    ndn     ndr     VSS   VSS  sg13_hv_nmos w=70u l=23u ng=4
 
-* cascode gate lines, 5 uA each
+* Cascode gate lines, 5 uA each. vcp is mirrored from vcn, not from ndr,
+* because ndr now hangs on the vcp cascode and the loop could rest at zero.
 XMPCN   vcn     IB_DAC  VDD   VDD  sg13_hv_pmos w=20u l=14u ng=2
 XMBN    vcn     vcn     VSS   VSS  sg13_hv_nmos w=1u  l=6u
-XMNCP   vcp     ndr     VSS   VSS  sg13_hv_nmos w=11.7u l=23u
+XMNCP   vcp     vcn     VSS   VSS  sg13_hv_nmos w=1u  l=6u
 XMBP    vcp     vcp     VDD   VDD  sg13_hv_pmos w=2u  l=5u
 
 XCVCN   vcn     VSS     cap_cmim w=30u l=30u
@@ -208,5 +213,6 @@ CW27    minus   VSS   5f
 CW28    UP      VSS   10f
 CW29    DN      VSS   10f
 CW30    BIAS_RDY VSS  10f
+CWR1    pdm     VSS   10f
 
 .ends blechop_dac

@@ -839,12 +839,36 @@ def write_startup(folder, ramp, settle_tau, release, line=0.2e-3):
     write_raw(os.path.join(folder, f"startup_{'fast' if ramp < 10e-6 else 'slow'}.raw"), vectors)
 
 
+def write_startup_pause(folder, release=15e-6, line=(0.2e-3, -0.3e-3), pause=2.6, glitch=None, stuck=False):
+    time = np.linspace(0, 220e-6, 22001)
+    supply = np.interp(time, [0, 100e-6, 140e-6, 200e-6, 1], [0, pause, pause, 3.3, 3.3])
+    ready = np.where(time > 100e-6 + release, supply, 0.0)
+    if stuck:
+        ready = np.zeros_like(time)
+    linen = np.full_like(time, line[0])
+    linep = np.full_like(time, line[1])
+    if glitch:
+        key, value, start = glitch
+        (linen if key == "linen" else linep)[(time > start) & (time < start + 5e-6)] = value
+    vectors = {"time": time, "vdd": supply, "rdy": ready, "rdyb": supply - ready,
+               "linen": linen, "linep": linep}
+    write_raw(os.path.join(folder, "startup_pause.raw"), vectors)
+
+
+def write_startup_all(folder, **pause):
+    write_startup_point(folder)
+    write_startup(folder, 1e-6, 2e-6, release=3e-6)
+    write_startup(folder, 100e-6, 1e-6, release=2e-6)
+    write_startup_pause(folder, **pause)
+
+
 def startup_figures(folder):
     return [value for name, value in measure.bench_startup(str(folder)) if name == "settle_us"]
 
 
 def test_startup_settles_from_ramp_end(tmp_path):
     write_startup_point(tmp_path)
+    write_startup_pause(tmp_path)
     write_startup(tmp_path, 1e-6, 2e-6, release=3e-6)
     write_startup(tmp_path, 100e-6, 1e-6, release=2e-6)
     assert startup_figures(tmp_path) == pytest.approx([2 * math.log(100), 1 * math.log(100)], rel=0.01)
@@ -852,6 +876,7 @@ def test_startup_settles_from_ramp_end(tmp_path):
 
 def test_startup_counts_a_late_release(tmp_path):
     write_startup_point(tmp_path)
+    write_startup_pause(tmp_path)
     write_startup(tmp_path, 1e-6, 2e-6, release=15e-6)
     write_startup(tmp_path, 100e-6, 1e-6, release=12e-6)
     figures = dict(measure.bench_startup(str(tmp_path)))
@@ -862,6 +887,7 @@ def test_startup_counts_a_late_release(tmp_path):
 
 def test_startup_without_release_fails(tmp_path):
     write_startup_point(tmp_path)
+    write_startup_pause(tmp_path)
     write_startup(tmp_path, 1e-6, 2e-6, release=200e-6)
     write_startup(tmp_path, 100e-6, 1e-6, release=2e-6)
     with pytest.raises(measure.MeasureError):
@@ -871,6 +897,7 @@ def test_startup_without_release_fails(tmp_path):
 @pytest.mark.parametrize("line", [1.5e-3, -1.5e-3])
 def test_startup_line_off_its_reference_fails(tmp_path, line):
     write_startup_point(tmp_path)
+    write_startup_pause(tmp_path)
     write_startup(tmp_path, 1e-6, 2e-6, release=3e-6)
     write_startup(tmp_path, 100e-6, 1e-6, release=2e-6, line=line)
     with pytest.raises(measure.MeasureError):
@@ -880,6 +907,7 @@ def test_startup_line_off_its_reference_fails(tmp_path, line):
 @pytest.mark.parametrize("changes", [{"rdy": 0.0}, {"rdyb": 3.3}, {"linen": 2e-3}, {"linep": -2e-3}])
 def test_startup_point_with_bypass_closed_fails(tmp_path, changes):
     write_startup_point(tmp_path, **changes)
+    write_startup_pause(tmp_path)
     write_startup(tmp_path, 1e-6, 2e-6, release=3e-6)
     write_startup(tmp_path, 100e-6, 1e-6, release=2e-6)
     with pytest.raises(measure.MeasureError):
@@ -890,3 +918,91 @@ def test_startup_zero_current_point_fails(tmp_path):
     write_startup_point(tmp_path, ibias=1e-12, icell=0.0, icellp=0.0)
     with pytest.raises(measure.MeasureError):
         measure.bench_startup(str(tmp_path))
+
+
+def test_startup_pause_release_counts_from_the_pause(tmp_path):
+    write_startup_all(tmp_path, release=15e-6)
+    figures = dict(measure.bench_startup(str(tmp_path)))
+    assert figures["release_pause_us"] == pytest.approx(15, abs=0.06)
+    assert figures["release_pause_vdd"] == pytest.approx(2.6, abs=1e-3)
+    assert figures["line_pause_n_mv"] == pytest.approx(0.2)
+    assert figures["line_pause_p_mv"] == pytest.approx(0.3)
+    assert sorted(value for name, value in figures.items() if name.startswith("release_")
+                  and name.endswith("_us")) == pytest.approx([2, 3, 15], abs=0.06)
+
+
+@pytest.mark.parametrize("line", [(0.6e-3, -0.1e-3), (0.1e-3, -0.6e-3)])
+def test_startup_pause_line_figures_keep_each_line(tmp_path, line):
+    write_startup_all(tmp_path, line=line)
+    figures = dict(measure.bench_startup(str(tmp_path)))
+    assert figures["line_pause_n_mv"] == pytest.approx(abs(line[0]) * 1e3)
+    assert figures["line_pause_p_mv"] == pytest.approx(abs(line[1]) * 1e3)
+
+
+def test_startup_slow_line_figure_is_the_worst_after_release(tmp_path):
+    write_startup_all(tmp_path)
+    figures = dict(measure.bench_startup(str(tmp_path)))
+    assert figures["line_slow_n_mv"] == pytest.approx(0.2, rel=0.01)
+    assert figures["line_slow_p_mv"] == pytest.approx(0.2, rel=0.01)
+
+
+@pytest.mark.parametrize("glitch", [("linen", 1.5e-3, 170e-6), ("linep", -1.5e-3, 170e-6),
+                                    ("linen", -1.5e-3, 120e-6)])
+def test_startup_pause_line_leaving_its_reference_fails(tmp_path, glitch):
+    # the line is back on its reference at the end, so only the held stretch shows it
+    write_startup_all(tmp_path, glitch=glitch)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+def test_startup_pause_line_before_release_is_not_judged(tmp_path):
+    write_startup_all(tmp_path, glitch=("linen", 5e-3, 105e-6))
+    figures = dict(measure.bench_startup(str(tmp_path)))
+    assert figures["line_pause_n_mv"] == pytest.approx(0.2)
+
+
+def test_startup_pause_without_release_fails(tmp_path):
+    write_startup_all(tmp_path, stuck=True)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+def test_startup_release_only_at_full_supply_fails(tmp_path):
+    write_startup_all(tmp_path, release=120e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+def test_startup_missing_pause_fails(tmp_path):
+    write_startup_point(tmp_path)
+    write_startup(tmp_path, 1e-6, 2e-6, release=3e-6)
+    write_startup(tmp_path, 100e-6, 1e-6, release=2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+def test_startup_garbled_pause_fails(tmp_path):
+    write_startup_all(tmp_path)
+    path = os.path.join(tmp_path, "startup_pause.raw")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("\tlinep\t", "\tlinex\t"))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("delay, fails", [(0.2e-6, False), (1.5e-6, True)])
+def test_startup_switch_kick_window(tmp_path, delay, fails):
+    # a 3 mV kick of 0.1 us, inside or past the switch window after the release at 115 us
+    write_startup_all(tmp_path)
+    path = os.path.join(tmp_path, "startup_pause.raw")
+    vectors = measure.read_raw(path)
+    time = vectors["time"]
+    vectors["linen"][(time >= 115e-6 + delay) & (time < 115.1e-6 + delay)] = -3e-3
+    write_raw(path, vectors)
+    if fails:
+        with pytest.raises(measure.MeasureError):
+            measure.bench_startup(str(tmp_path))
+    else:
+        assert dict(measure.bench_startup(str(tmp_path)))["line_pause_n_mv"] == pytest.approx(0.2)
