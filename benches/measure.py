@@ -726,29 +726,34 @@ SWITCH_KICK = 1e-6       # BIAS_RDY edge to the first judged line sample, s
 
 
 def first_release(vectors, name):
-    """First rise of BIAS_RDY and the worst gate-line errors from then to the end of the run.
+    """Rises of BIAS_RDY and the worst gate-line errors while it is high from the first on.
 
-    The bypass switches kick the reference nodes by a few millivolts for some
-    tens of nanoseconds as they open, so the lines are judged from SWITCH_KICK
-    after the rise.
+    The bypass closes again while BIAS_RDY is low, which the bias does after a
+    supply rise. Its switches kick the reference nodes by a few millivolts for
+    some tens of nanoseconds as they open, so the lines are judged from
+    SWITCH_KICK after each rise.
     """
     time = np.real(vector(vectors, "time", name))
     supply = np.real(vector(vectors, "vdd", name))
-    rises = crossings(time, np.real(vector(vectors, "rdy", name)), 0.5 * supply[-1], rising=True)
+    ready = np.real(vector(vectors, "rdy", name))
+    level = 0.5 * supply[-1]
+    rises = crossings(time, ready, level, rising=True)
     if len(rises) == 0:
         raise MeasureError(f"{name}: BIAS_RDY never rises")
-    after = time >= rises[0] + SWITCH_KICK
-    if not np.any(after):
-        raise MeasureError(f"{name}: the run ends within {SWITCH_KICK * 1e6:.3g} us of the release")
+    latest = np.searchsorted(rises, time, side="right") - 1
+    judged = (latest >= 0) & (ready > level)
+    judged &= time >= rises[np.maximum(latest, 0)] + SWITCH_KICK
+    if not np.any(judged):
+        raise MeasureError(f"{name}: BIAS_RDY is never high for {SWITCH_KICK * 1e6:.3g} us")
     worst = {}
     for key in ("linen", "linep"):
         error = np.abs(np.real(vector(vectors, key, name)))
-        worst[key] = float(np.max(error[after]))
+        worst[key] = float(np.max(error[judged]))
         if worst[key] > LINE_TOLERANCE:
-            late = time[after][np.argmax(error[after])] - rises[0]
+            late = time[judged][np.argmax(error[judged])]
             raise MeasureError(f"{name}: gate line {key} is {worst[key] * 1e3:.3g} mV off its reference "
-                               f"{late * 1e6:.3g} us after BIAS_RDY rose")
-    return rises[0], worst
+                               f"at {late * 1e6:.4g} us, with BIAS_RDY high")
+    return rises, worst
 
 
 def rise_end(time, supply, moment, name):
@@ -766,12 +771,14 @@ def release_figures(vectors, name, label):
     """Release time from the end of the rise it follows, the supply then and the held line errors."""
     time = np.real(vector(vectors, "time", name))
     supply = np.real(vector(vectors, "vdd", name))
-    rise, worst = first_release(vectors, name)
+    rises, worst = first_release(vectors, name)
+    rise = rises[0]
     stop = rise_end(time, supply, rise, name)
     return [(f"release_{label}_us", (rise - stop) * 1e6),
             (f"release_{label}_vdd", float(np.interp(rise, time, supply))),
             (f"line_{label}_n_mv", worst["linen"] * 1e3),
-            (f"line_{label}_p_mv", worst["linep"] * 1e3)]
+            (f"line_{label}_p_mv", worst["linep"] * 1e3),
+            (f"rises_{label}", len(rises))]
 
 
 def paused_release(run, name):
@@ -860,11 +867,13 @@ def bench_slow_ramp(run):
         supply = np.real(vector(vectors, "vdd", name))
         last = {key: float(np.real(vector(vectors, key, name))[-1]) for key in STARTUP_CHECKS}
         released(last, name)
-        rise, worst = first_release(vectors, name)
-        figures += [(f"rdy_{ramp}_us", rise * 1e6),
-                    (f"rdy_{ramp}_vdd", float(np.interp(rise, time, supply))),
+        rises, worst = first_release(vectors, name)
+        figures += [(f"rdy_{ramp}_us", rises[0] * 1e6),
+                    (f"rdy_{ramp}_vdd", float(np.interp(rises[0], time, supply))),
+                    (f"last_{ramp}_us", rises[-1] * 1e6),
                     (f"line_{ramp}_n_mv", worst["linen"] * 1e3),
-                    (f"line_{ramp}_p_mv", worst["linep"] * 1e3)]
+                    (f"line_{ramp}_p_mv", worst["linep"] * 1e3),
+                    (f"rises_{ramp}", len(rises))]
     return figures
 
 

@@ -132,6 +132,21 @@ XMSIP  rrst   rising VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
 XMSIN  rrst   rising VSS   VSS  sg13_hv_nmos w=1u   l=0.45u
 XMRR   cdly   rrst   VSS   VSS  sg13_hv_nmos w=1u   l=1u
 
+* Supply rise since release. dv is held at vref until BIAS_RDY and then
+* floats on XCDV, so it climbs with any later rise of the supply. XMDD carries
+* a twentieth of XMSL's current at vref (a 260:1 density ratio against XMDV)
+* and pulls rising low after about 0.17 V more supply (0.13 to 0.2 V over the
+* corners). The PMOS gate line sits on capacitors to VDD but keeps about
+* 1.7 mV/V of its own to ground, so a ramp too slow for the slope detector
+* still moved it 1 mV off its reference. Each rise re-closes the bypass for
+* one ready delay instead. The XMDR leakage pulls dv back to vref, so slow
+* drifts that the line filter follows by itself do not trip it.
+XCDV   VDD    dv     cap_cmim w=30u l=30u
+XMDR   dv     rdyn   vref  VSS  sg13_hv_nmos w=1u   l=4u
+XMPV   vref   pd     VDD   VDD  sg13_hv_pmos w=0.4u l=16u
+XMDV   vref   vref   VSS   VSS  sg13_hv_nmos w=8u   l=1u
+XMDD   rising dv     VSS   VSS  sg13_hv_nmos w=1u   l=4u
+
 * Threshold at the reference gate-source voltage. XMTD runs at the current
 * density of the DAC reference diode, so cdly trips near the NMOS line's
 * own voltage and the delay keeps its ratio to the lines' charging across
@@ -186,6 +201,8 @@ CWR4   n1        VSS  5f
 CWR5   p1        VSS  5f
 CWR6   p2        VSS  5f
 CWR7   pd        VSS  5f
+CWR8   dv        VSS  3f
+CWR9   vref      VSS  3f
 
 
 .ends blechop_bias

@@ -1006,3 +1006,22 @@ def test_startup_switch_kick_window(tmp_path, delay, fails):
             measure.bench_startup(str(tmp_path))
     else:
         assert dict(measure.bench_startup(str(tmp_path)))["line_pause_n_mv"] == pytest.approx(0.2)
+
+
+def test_startup_pause_reclosed_bypass_is_not_judged(tmp_path):
+    # BIAS_RDY drops for 4 us during the resumed ramp, the lines are driven
+    # while it is low and kicked just after it rises again
+    write_startup_all(tmp_path)
+    path = os.path.join(tmp_path, "startup_pause.raw")
+    vectors = measure.read_raw(path)
+    time = vectors["time"]
+    low = (time > 160e-6) & (time < 164e-6)
+    vectors["rdy"][low] = 0.0
+    vectors["rdyb"][low] = vectors["vdd"][low]
+    vectors["linep"][low] = -5e-3
+    vectors["linep"][(time >= 164e-6) & (time < 164.5e-6)] = 3e-3
+    write_raw(path, vectors)
+    figures = dict(measure.bench_startup(str(tmp_path)))
+    assert figures["rises_pause"] == 2
+    assert figures["release_pause_us"] == pytest.approx(15, abs=0.06)
+    assert figures["line_pause_p_mv"] == pytest.approx(0.3)

@@ -195,3 +195,21 @@ def test_slow_ramp_missing_run_fails(tmp_path):
     write_slow_ramp(tmp_path, ramps={"1ms": 1e-3})
     with pytest.raises(measure.MeasureError):
         slow_figures(tmp_path)
+
+
+def test_slow_ramp_counts_each_release(tmp_path):
+    write_slow_ramp(tmp_path, trip=2.3)
+    path = os.path.join(tmp_path, "slow_ramp_1ms.raw")
+    vectors = measure.read_raw(path)
+    supply = vectors["vdd"]
+    for low, high in ((2.5, 2.52), (2.9, 2.92)):
+        dropped = (supply > low) & (supply < high)
+        vectors["rdy"][dropped] = 0.0
+        vectors["linen"][dropped] = 4e-3
+    write_raw(path, vectors)
+    result = slow_figures(tmp_path)
+    assert result["rises_1ms"] == 3
+    assert result["rises_10ms"] == 1
+    assert result["rdy_1ms_us"] == pytest.approx(2.3 / 3.3 * 1e3, rel=2e-3)
+    assert result["last_1ms_us"] == pytest.approx(2.92 / 3.3 * 1e3, rel=2e-3)
+    assert result["line_1ms_n_mv"] == pytest.approx(0.2)
