@@ -730,8 +730,8 @@ def first_release(vectors, name):
 
     The bypass closes again while BIAS_RDY is low, which the bias does after a
     supply rise. Its switches kick the reference nodes by a few millivolts for
-    some tens of nanoseconds as they open, so the lines are judged from
-    SWITCH_KICK after each rise.
+    some nanoseconds at each BIAS_RDY edge, so the lines are judged only
+    farther than SWITCH_KICK from every edge.
     """
     time = np.real(vector(vectors, "time", name))
     supply = np.real(vector(vectors, "vdd", name))
@@ -740,9 +740,9 @@ def first_release(vectors, name):
     rises = crossings(time, ready, level, rising=True)
     if len(rises) == 0:
         raise MeasureError(f"{name}: BIAS_RDY never rises")
-    latest = np.searchsorted(rises, time, side="right") - 1
-    judged = (latest >= 0) & (ready > level)
-    judged &= time >= rises[np.maximum(latest, 0)] + SWITCH_KICK
+    edges = np.sort(np.concatenate((rises, crossings(time, ready, level, rising=False))))
+    nearest = np.min(np.abs(time[:, None] - edges[None, :]), axis=1)
+    judged = (time > rises[0]) & (ready > level) & (nearest > SWITCH_KICK)
     if not np.any(judged):
         raise MeasureError(f"{name}: BIAS_RDY is never high for {SWITCH_KICK * 1e6:.3g} us")
     worst = {}

@@ -73,7 +73,7 @@ write startup_slow.raw vdd ibias icell icellp vcm_out rdy rdyb linen linep
 * full supply at 5 mV/us, below what the slope detector reacts to, so the
 * released gate lines have to hold while the references follow the supply.
 alter @vvdd[pwl] = [ 0 0 100e-6 2.6 140e-6 2.6 $resume $supply 1 $supply ]
-tran 50n $finish
+tran 20n $finish
 let rdy     = v(xopen.bias_rdy)
 let rdyb    = v(xopen.xdac.rdyb)
 let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)

@@ -133,10 +133,10 @@ XMSIN  rrst   rising VSS   VSS  sg13_hv_nmos w=1u   l=0.45u
 XMRR   cdly   rrst   VSS   VSS  sg13_hv_nmos w=1u   l=1u
 
 * Supply rise since release. dv is held at vref until BIAS_RDY and then
-* floats on XCDV, so it climbs with any later rise of the supply. XMDD carries
-* a twentieth of XMSL's current at vref (a 260:1 density ratio against XMDV)
-* and pulls rising low after about 0.17 V more supply (0.13 to 0.2 V over the
-* corners). The PMOS gate line sits on capacitors to VDD but keeps about
+* floats on XCDV, so it climbs with any later rise of the supply. At vref
+* XMDD carries about 1/250 of XMSL's current (an eighth of it through XMDV,
+* 32 times denser), so it pulls rising low only after 0.1 to 0.25 V more
+* supply. The PMOS gate line sits on capacitors to VDD but keeps about
 * 1.7 mV/V of its own to ground, so a ramp too slow for the slope detector
 * still moved it 1 mV off its reference. Each rise re-closes the bypass for
 * one ready delay instead. The XMDR leakage pulls dv back to vref, so slow

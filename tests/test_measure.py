@@ -1025,3 +1025,22 @@ def test_startup_pause_reclosed_bypass_is_not_judged(tmp_path):
     assert figures["rises_pause"] == 2
     assert figures["release_pause_us"] == pytest.approx(15, abs=0.06)
     assert figures["line_pause_p_mv"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("before, fails", [(0.01e-6, False), (2e-6, True)])
+def test_startup_kick_before_a_fall(tmp_path, before, fails):
+    # BIAS_RDY falls at 170 us; a 3 mV kick just ahead of the edge belongs to it
+    write_startup_all(tmp_path)
+    path = os.path.join(tmp_path, "startup_pause.raw")
+    vectors = measure.read_raw(path)
+    time = vectors["time"]
+    low = (time >= 170e-6) & (time < 175e-6)
+    vectors["rdy"][low] = 0.0
+    vectors["rdyb"][low] = vectors["vdd"][low]
+    vectors["linen"][(time >= 170e-6 - before - 0.01e-6) & (time < 170e-6 - before + 0.01e-6)] = 3e-3
+    write_raw(path, vectors)
+    if fails:
+        with pytest.raises(measure.MeasureError):
+            measure.bench_startup(str(tmp_path))
+    else:
+        assert dict(measure.bench_startup(str(tmp_path)))["line_pause_n_mv"] == pytest.approx(0.2)
