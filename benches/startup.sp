@@ -70,10 +70,10 @@ write startup_slow.raw vdd ibias icell icellp vcm_out rdy rdyb linen linep
 
 * Paused ramp, standing for any slower one. The supply stops at 2.6 V, above
 * the supply monitor's trip, long enough for BIAS_RDY to rise, then goes on to
-* full supply at 5 mV/us, below what the slope detector reacts to, so the
-* released gate lines have to hold while the references follow the supply.
+* full supply at 5 mV/us, below what the slope detector reacts to. The
+* released gate lines must hold, or the bypass close again, all the way up.
 alter @vvdd[pwl] = [ 0 0 100e-6 2.6 140e-6 2.6 $resume $supply 1 $supply ]
-tran 20n $finish
+tran 10n $finish
 let rdy     = v(xopen.bias_rdy)
 let rdyb    = v(xopen.xdac.rdyb)
 let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)
