@@ -134,18 +134,22 @@ XMRR   cdly   rrst   VSS   VSS  sg13_hv_nmos w=1u   l=1u
 
 * Supply rise since release. dv is held at vref until BIAS_RDY and then
 * floats on XCDV, so it climbs with any later rise of the supply. At vref
-* XMDD carries about 1/250 of XMSL's current (an eighth of it through XMDV,
-* 32 times denser), so it pulls rising low only after 0.1 to 0.25 V more
-* supply. The PMOS gate line sits on capacitors to VDD but keeps about
-* 1.7 mV/V of its own to ground, so a ramp too slow for the slope detector
-* still moved it 1 mV off its reference. Each rise re-closes the bypass for
-* one ready delay instead. The XMDR leakage pulls dv back to vref, so slow
-* drifts that the line filter follows by itself do not trip it.
+* XMDD carries about 1/500 of XMPD's current (an eighth of XMSL's through
+* XMDV, 32 times denser), so it only pulls cdly below the trip after 0.1 to
+* 0.25 V more supply. The PMOS gate line sits on capacitors to VDD but keeps
+* about 1.7 mV/V of its own to ground, so a ramp too slow for the slope
+* detector still moved it 1 mV off its reference. Each rise now re-closes
+* the bypass briefly. XMDD works on cdly itself, not through rising and
+* XMRR, because the hard reset stopped the transient with "timestep too
+* small" at the next release. The XMDR leakage pulls dv back to vref, so
+* slow drifts that the line filter follows by itself do not trip it. vref
+* runs at 60 nA, so XCVR takes up the kick of the rdyn edge through XMDR.
 XCDV   VDD    dv     cap_cmim w=30u l=30u
 XMDR   dv     rdyn   vref  VSS  sg13_hv_nmos w=1u   l=4u
 XMPV   vref   pd     VDD   VDD  sg13_hv_pmos w=0.4u l=16u
 XMDV   vref   vref   VSS   VSS  sg13_hv_nmos w=8u   l=1u
-XMDD   rising dv     VSS   VSS  sg13_hv_nmos w=1u   l=4u
+XCVR   vref   VSS    cap_cmim w=12u l=12u
+XMDD   cdly   dv     VSS   VSS  sg13_hv_nmos w=1u   l=4u
 
 * Threshold at the reference gate-source voltage. XMTD runs at the current
 * density of the DAC reference diode, so cdly trips near the NMOS line's
