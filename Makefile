@@ -12,10 +12,10 @@ CORNER    ?= tt
 # shortest bench of each block, the start-up and the whole-circuit rows
 # that the crossings test, at each crossing
 CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := bias_block dac_block release startup coregain loop clkgen_block holdtiming function
+CROSSING_BENCHES := bias_block dac_block release startup coregain loop noise clkgen_block holdtiming function
 JOBS             ?= $(shell nproc)
 
-.PHONY: sim model bench logic flow flow-plot test measure-tests signoff times pending crossings devices layout layout-plot clean
+.PHONY: sim model bench logic flow flow-plot test measure-tests signoff times pending crossings devices noise-table layout layout-plot clean
 
 # function bench at one corner, step and supply power
 sim: | build
@@ -66,6 +66,18 @@ DEVICES_RUN := build/signoff/blechop.sim.devices/spec/devices/ff_cold
 devices:
 	$(SIGNOFF) sim $(CONFIG) devices --corner ff_cold
 	$(PYTHON) benches/device_voltages.py $(DEVICES_RUN) doc/device_voltages.rst
+
+# largest noise contributors at tt and at the worst corner or crossing
+NOISE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+noise-table: layout | build
+	rm -rf build/noise
+	for corner in $(NOISE_CORNERS); do echo "$(CONFIG) $$corner"; done > build/noise.jobs
+	for corner in $(CROSSING_CORNERS); do echo "$(CROSSINGS) $$corner"; done >> build/noise.jobs
+	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim $$0 noise --corner $$1 --out build/noise/$$1 \
+	  > build/noise/$$1.log 2>&1 || { cat build/noise/$$1.log; exit 1; }' < build/noise.jobs
+	grep -h "^noise " build/noise/*.log
+	$(PYTHON) benches/noise_contributors.py doc/noise_contributors.rst 8 \
+	  $(foreach corner,$(NOISE_CORNERS) $(CROSSING_CORNERS),$(corner)=build/noise/$(corner)/spec/noise/$(corner))
 
 measure-tests: layout
 	$(PYTHON) -m pytest -q tests
