@@ -31,20 +31,21 @@ XCVCP   vcp     VDD     cap_cmim w=30u l=30u
 * Gate-line filters
 *------------------------------------------------------------------------------
 * Each line is fed through one long subthreshold PMOS into 30 pF. Its gate
-* sits about 0.45 V below its source (ndn for the NMOS line, vcp for the PMOS
-* line), which gives several GOhm and a corner near 1 Hz. The filter's own
-* noise in the band scales with corner over capacitance, so both are pushed
-* as far as area allows. A diode-connected pair gives 1e13 Ohm and more, which
-* no operating point resolves. The bypass switches short the device until
-* BIAS_RDY. Their PMOS sit in wells tied to the reference side, because with
-* the body at VDD the PMOS line's switch was nearly off at ss, -40 C, 2.7 V
-* and its last millivolts took several microseconds.
-XMRP    vbp     vcp     IB_DAC  IB_DAC  sg13_hv_pmos w=0.3u l=200u
+* comes from the replica bias below (vgn, vgp), which sets 40 to 100 pS and
+* a corner of 0.2 to 0.5 Hz over process and temperature. The filter's own
+* noise in the band scales with corner over capacitance. A diode-connected
+* pair gives 1e13 Ohm and more, which no operating point resolves. The
+* bypass switches short the device until BIAS_RDY. Their PMOS sit in wells
+* tied to the reference side, because with the body at VDD the PMOS line's
+* switch was nearly off at ss, -40 C, 2.7 V and its last millivolts took
+* several microseconds. The drain junction of XMSBN leaks about 20 fA at
+* 105 C, which holds the NMOS line about 0.4 mV below ndr at DC.
+XMRP    vbp     vgp     IB_DAC  IB_DAC  sg13_hv_pmos w=0.3u l=200u
 XMSBP   IB_DAC  BIAS_RDY  vbp   IB_DAC  sg13_hv_pmos w=4u l=0.45u
 XCBP1   vbp     VDD     cap_cmim w=100u l=100u
 XCBP2   vbp     VDD     cap_cmim w=100u l=100u
 
-XMRN    vbn     ndn     ndr     ndr     sg13_hv_pmos w=0.3u l=200u
+XMRN    vbn     vgn     ndr     ndr     sg13_hv_pmos w=0.3u l=200u
 XMSBN   ndr     rdyb    vbn     VSS     sg13_hv_nmos w=2u l=0.45u
 XMSBQ   ndr     BIAS_RDY  vbn   ndr     sg13_hv_pmos w=4u l=0.45u
 XCBN1   vbn     VSS     cap_cmim w=100u l=100u
@@ -52,6 +53,24 @@ XCBN2   vbn     VSS     cap_cmim w=100u l=100u
 
 XMRDP   rdyb    BIAS_RDY  VDD   VDD     sg13_hv_pmos w=1u l=0.45u
 XMRDN   rdyb    BIAS_RDY  VSS   VSS     sg13_hv_nmos w=1u l=0.45u
+
+*------------------------------------------------------------------------------
+* Gate-line filter bias
+*------------------------------------------------------------------------------
+* A diode replica of each pseudo-resistor, on the same source and well,
+* carries about 60 nA from a narrow copy of the NMOS reference. At zero
+* drain-source voltage the pseudo-resistor conducts its forward current over
+* kT/q, and that current is the replica's scaled by the size ratio, so the
+* threshold and most of the temperature drop out. The replica fingers are
+* 0.3 um wide like the pseudo-resistor, because 1 um fingers tracked it only
+* within a factor of three. The replica is short so that its node slews at
+* tens of nA. A 2 um replica at 7 nA, of the same density, was still far
+* from its current at the end of the 40 us power-up.
+XMTN    vgn     vgn     ndr     ndr     sg13_hv_pmos w=40.5u l=1u  ng=135
+XMKN    vgn     ndr     VSS     VSS     sg13_hv_nmos w=0.3u  l=36u
+
+XMTP    vgp     vgp     IB_DAC  IB_DAC  sg13_hv_pmos w=40.5u l=1u  ng=135
+XMKP    vgp     ndr     VSS     VSS     sg13_hv_nmos w=0.3u  l=36u
 
 *------------------------------------------------------------------------------
 * Current cells, 30 uA
@@ -208,5 +227,7 @@ CW27    minus   VSS   5f
 CW28    UP      VSS   10f
 CW29    DN      VSS   10f
 CW30    BIAS_RDY VSS  10f
+CWF1    vgn     VSS   5f
+CWF2    vgp     VSS   5f
 
 .ends blechop_dac
