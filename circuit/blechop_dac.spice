@@ -31,15 +31,16 @@ XCVCP   vcp     VDD     cap_cmim w=30u l=30u
 * Gate-line filters
 *------------------------------------------------------------------------------
 * Each line is fed through one long subthreshold PMOS into 30 pF. Its gate
-* comes from the replica bias below (vgn, vgp), which sets 40 to 100 pS and
-* a corner of 0.2 to 0.5 Hz over process and temperature. The filter's own
-* noise in the band scales with corner over capacitance. A diode-connected
-* pair gives 1e13 Ohm and more, which no operating point resolves. The
-* bypass switches short the device until BIAS_RDY. Their PMOS sit in wells
-* tied to the reference side, because with the body at VDD the PMOS line's
-* switch was nearly off at ss, -40 C, 2.7 V and its last millivolts took
-* several microseconds. The drain junction of XMSBN leaks about 20 fA at
-* 105 C, which holds the NMOS line about 0.4 mV below ndr at DC.
+* comes from the replica bias below (vgn, vgp), which sets 30 to 100 pS and a
+* corner of 0.15 to 0.5 Hz over process, supply and temperature. The filter's
+* own noise in the band scales with corner over capacitance. A
+* diode-connected pair gives 1e13 Ohm and more, which no operating point
+* resolves. The bypass switches short the device until BIAS_RDY. Their PMOS
+* sit in wells tied to the reference side, because with the body at VDD the
+* PMOS line's switch was nearly off at ss, -40 C, 2.7 V and its last
+* millivolts took several microseconds. The drain junction of XMSBN leaks
+* about 20 fA at 105 C, which holds the NMOS line about 0.4 mV below ndr at
+* DC.
 XMRP    vbp     vgp     IB_DAC  IB_DAC  sg13_hv_pmos w=0.3u l=200u
 XMSBP   IB_DAC  BIAS_RDY  vbp   IB_DAC  sg13_hv_pmos w=4u l=0.45u
 XCBP1   vbp     VDD     cap_cmim w=100u l=100u
@@ -58,7 +59,7 @@ XMRDN   rdyb    BIAS_RDY  VSS   VSS     sg13_hv_nmos w=1u l=0.45u
 * Gate-line filter bias
 *------------------------------------------------------------------------------
 * A diode replica of each pseudo-resistor, on the same source and well,
-* carries about 60 nA from a narrow copy of the NMOS reference. At zero
+* carries 50 to 85 nA from a narrow copy of the NMOS reference. At zero
 * drain-source voltage the pseudo-resistor conducts its forward current over
 * kT/q, and that current is the replica's scaled by the size ratio, so the
 * threshold and most of the temperature drop out. The replica fingers are
