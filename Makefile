@@ -61,11 +61,14 @@ logic: | build
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# device voltage listing of the whole circuit at ff_cold, clocked
-DEVICES_RUN := build/signoff/blechop.sim.devices/spec/devices/ff_cold
-devices:
+# device voltages and nodes outside the rails of the whole circuit, clocked,
+# at ff_cold and at the crossing ff_hot_wcs
+DEVICES_COLD := build/signoff/blechop.sim.devices/spec/devices/ff_cold
+DEVICES_HOT  := build/signoff/crossings.sim.devices/spec/devices/ff_hot_wcs
+devices: layout
 	$(SIGNOFF) sim $(CONFIG) devices --corner ff_cold
-	$(PYTHON) benches/device_voltages.py $(DEVICES_RUN) doc/device_voltages.rst
+	$(SIGNOFF) sim $(CROSSINGS) devices --corner ff_hot_wcs
+	$(PYTHON) benches/device_voltages.py doc/device_voltages.rst $(DEVICES_COLD) $(DEVICES_HOT)
 
 measure-tests: layout
 	$(PYTHON) -m pytest -q tests

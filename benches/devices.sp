@@ -14,13 +14,32 @@ VVDD    vdd     0  {vdd}
 VVDIG   vdig    0  {vdig}
 VHALF   half    0  {vdd/2}
 
-* Code +1 from the start, -1 from the fifth clock, so that both cells of each
-* side switch and the output swings both ways.
+* Codes +1, 0, -1, +1, -1, 0, +1, 0, -1, 0, +1, 0, +1, -1, one a clock from
+* the first, so that every change between codes is made and code 0 is held
+* both ways (UP and DN low, UP and DN high). UP and DN are high through the
+* power-up, as in the clocked benches.
 VCLK    clk_s   0  PULSE(0 {vdig} {first} 1n 1n {period/2-1n} {period})
 VEN     en_s    0  PWL(0 0 {first+skew} 0 {first+skew+1n} {vdig})
 VSEL    sel_s   0  0
-VUP     up_s    0  PWL(0 {vdig} {first+4*period+skew} {vdig} {first+4*period+skew+1n} 0)
-VDN     dn_s    0  PWL(0 0 {first+4*period+skew} 0 {first+4*period+skew+1n} {vdig})
+VUP     up_s    0  PWL(0 {vdig}
++                  {first+1*period+skew} {vdig} {first+1*period+skew+1n} 0
++                  {first+3*period+skew} 0 {first+3*period+skew+1n} {vdig}
++                  {first+4*period+skew} {vdig} {first+4*period+skew+1n} 0
++                  {first+6*period+skew} 0 {first+6*period+skew+1n} {vdig}
++                  {first+8*period+skew} {vdig} {first+8*period+skew+1n} 0
++                  {first+9*period+skew} 0 {first+9*period+skew+1n} {vdig}
++                  {first+11*period+skew} {vdig} {first+11*period+skew+1n} 0
++                  {first+12*period+skew} 0 {first+12*period+skew+1n} {vdig}
++                  {first+13*period+skew} {vdig} {first+13*period+skew+1n} 0)
+VDN     dn_s    0  PWL(0 {vdig}
++                  {first+skew} {vdig} {first+skew+1n} 0
++                  {first+2*period+skew} 0 {first+2*period+skew+1n} {vdig}
++                  {first+3*period+skew} {vdig} {first+3*period+skew+1n} 0
++                  {first+4*period+skew} 0 {first+4*period+skew+1n} {vdig}
++                  {first+5*period+skew} {vdig} {first+5*period+skew+1n} 0
++                  {first+7*period+skew} 0 {first+7*period+skew+1n} {vdig}
++                  {first+10*period+skew} {vdig} {first+10*period+skew+1n} 0
++                  {first+13*period+skew} 0 {first+13*period+skew+1n} {vdig})
 RCLK    clk_s   clk     500
 REN     en_s    chop_en 500
 RSEL    sel_s   chop_sel 500
@@ -35,12 +54,13 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-* The power-up transient (optran) starts the latch at code +1, so the output
-* begins at its static +1 level.
-.ic v(xip.xopen.xdac.up_q)=2.7 v(xip.xopen.xdac.up_qb)=0 v(xip.xopen.xdac.dn_q)=0 v(xip.xopen.xdac.dn_qb)=2.7
-.ic v(xip.xopen.xdac.up_a)=0 v(xip.xopen.xdac.up_b)=2.7 v(xip.xopen.xdac.up_d)=2.7 v(xip.xopen.xdac.dn_a)=2.7 v(xip.xopen.xdac.dn_b)=0 v(xip.xopen.xdac.dn_d)=0
+* The power-up transient (optran) starts the latch at code 0 and the level
+* shifters at 0 V, their state with the input high, as benches/clocked.inc
+* does. A start at code +1 with the shifters set stopped at ff_cold (timestep
+* too small). 2.7 V stands for the high level at every corner.
+.ic v(xip.xopen.xdac.up_q)=2.7 v(xip.xopen.xdac.up_qb)=0 v(xip.xopen.xdac.dn_q)=2.7 v(xip.xopen.xdac.dn_qb)=0
 
-.tran 0.1n {first+8*period}
+.tran 0.1n {first+14*period}
 .option method=gear reltol=1e-3 rshunt=1e10
 .control
 optran 0 0 0 20n 40u 0

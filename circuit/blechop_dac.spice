@@ -87,17 +87,34 @@ XMPND   VDUMP   spn_d   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
 *------------------------------------------------------------------------------
 * The second pull-down has its gate on VDIG and its source on the input, so no
 * VDIG inverter is needed and no static current flows in either state.
-XLUN1   up_a    UP      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+* Every node here must stay within the rails at 3.6 V. Each weak load is a
+* short switch in series with a long device whose gate is tied to VSS, so a
+* falling output no longer drags the other output down through a large
+* gate-drain capacitance (0.4 V below VSS with 0.5u/3u loads). The NMOS
+* keepers hold the low output while the input device sheds its channel
+* charge, and the cascode on VDD takes the input's rising edge on its own
+* source.
+XLUN1   up_c    UP      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLUC1   up_a    VDD     up_c  VSS  sg13_hv_nmos w=4u   l=0.45u
 XLUN2   up_b    VDIG    UP    VSS  sg13_hv_nmos w=4u   l=0.45u
-XLUP1   up_a    up_b    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
-XLUP2   up_b    up_a    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLUP1   up_a    up_b    up_la VDD  sg13_hv_pmos w=0.3u l=0.45u
+XLUL1   up_la   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLUP2   up_b    up_a    up_lb VDD  sg13_hv_pmos w=0.3u l=0.45u
+XLUL2   up_lb   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLUK1   up_a    up_b    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XLUK2   up_b    up_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 XLUIP   up_d    up_a    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
 XLUIN   up_d    up_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 
-XLDN1   dn_a    DN      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDN1   dn_c    DN      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDC1   dn_a    VDD     dn_c  VSS  sg13_hv_nmos w=4u   l=0.45u
 XLDN2   dn_b    VDIG    DN    VSS  sg13_hv_nmos w=4u   l=0.45u
-XLDP1   dn_a    dn_b    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
-XLDP2   dn_b    dn_a    VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLDP1   dn_a    dn_b    dn_la VDD  sg13_hv_pmos w=0.3u l=0.45u
+XLDL1   dn_la   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLDP2   dn_b    dn_a    dn_lb VDD  sg13_hv_pmos w=0.3u l=0.45u
+XLDL2   dn_lb   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
+XLDK1   dn_a    dn_b    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
+XLDK2   dn_b    dn_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 XLDIP   dn_d    dn_a    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
 XLDIN   dn_d    dn_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 
@@ -106,73 +123,109 @@ XLDIN   dn_d    dn_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 *------------------------------------------------------------------------------
 * Transparent while HOLD is high, holding while it is low. Storage nodes are
 * up_q, up_qb, dn_q and dn_qb. With HOLD low the loop is bistable, so static
-* benches must set these nodes with .nodeset.
+* benches must set these nodes with .nodeset. The first inverter is wide, so
+* its gate takes the channel charge of the input gates when HOLD falls
+* (0.13 V below VSS on a lighter up_q). The decode's gates hang on the
+* buffers, not on the storage nodes.
 XKUN1   up_d    HOLD    up_q   VSS  sg13_hv_nmos w=1u l=0.45u
 XKUP1   up_d    HOLDB   up_q   VDD  sg13_hv_pmos w=1u l=0.45u
-XKUIP   up_qb   up_q    VDD    VDD  sg13_hv_pmos w=1u l=0.45u
-XKUIN   up_qb   up_q    VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKUIP   up_qb   up_q    VDD    VDD  sg13_hv_pmos w=4u l=0.45u
+XKUIN   up_qb   up_q    VSS    VSS  sg13_hv_nmos w=2u l=0.45u
 XKUFP   up_fb   up_qb   VDD    VDD  sg13_hv_pmos w=0.5u l=0.45u
 XKUFN   up_fb   up_qb   VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
 XKUN2   up_fb   HOLDB   up_q   VSS  sg13_hv_nmos w=0.5u l=0.45u
 XKUP2   up_fb   HOLD    up_q   VDD  sg13_hv_pmos w=0.5u l=0.45u
+XKUBP   up_buf  up_qb   VDD    VDD  sg13_hv_pmos w=2u l=0.45u
+XKUBN   up_buf  up_qb   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
 
 XKDN1   dn_d    HOLD    dn_q   VSS  sg13_hv_nmos w=1u l=0.45u
 XKDP1   dn_d    HOLDB   dn_q   VDD  sg13_hv_pmos w=1u l=0.45u
-XKDIP   dn_qb   dn_q    VDD    VDD  sg13_hv_pmos w=1u l=0.45u
-XKDIN   dn_qb   dn_q    VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XKDIP   dn_qb   dn_q    VDD    VDD  sg13_hv_pmos w=4u l=0.45u
+XKDIN   dn_qb   dn_q    VSS    VSS  sg13_hv_nmos w=2u l=0.45u
 XKDFP   dn_fb   dn_qb   VDD    VDD  sg13_hv_pmos w=0.5u l=0.45u
 XKDFN   dn_fb   dn_qb   VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
 XKDN2   dn_fb   HOLDB   dn_q   VSS  sg13_hv_nmos w=0.5u l=0.45u
 XKDP2   dn_fb   HOLD    dn_q   VDD  sg13_hv_pmos w=0.5u l=0.45u
+XKDBP   dn_buf  dn_qb   VDD    VDD  sg13_hv_pmos w=2u l=0.45u
+XKDBN   dn_buf  dn_qb   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
 
 *------------------------------------------------------------------------------
 * Decode
 *------------------------------------------------------------------------------
-* plus = UP and not DN, minus = DN and not UP, both forced low while HOLD is high
-XDPP1   dp1     up_qb   VDD    VDD  sg13_hv_pmos w=3u l=0.45u
-XDPP2   dp2     dn_q    dp1    VDD  sg13_hv_pmos w=3u l=0.45u
-XDPP3   plus    HOLD    dp2    VDD  sg13_hv_pmos w=3u l=0.45u
-XDPN1   plus    up_qb   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
-XDPN2   plus    dn_q    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+* plus = UP and not DN, minus = DN and not UP, both forced low while HOLD is
+* high. Every node is driven in every state. A series PMOS stack left its
+* inner nodes floating while the latch changed, and channel charge pushed them
+* 0.4 V past VDD and 0.7 V below VSS.
+
+* up and not dn: a transmission gate passes dn_qb while up_q is high
+XDPT1   dn_qb   up_buf  plus_data   VSS  sg13_hv_nmos w=1u l=0.45u
+XDPT2   dn_qb   up_qb   plus_data   VDD  sg13_hv_pmos w=1u l=0.45u
+XDPD    plus_data  up_qb  VSS       VSS  sg13_hv_nmos w=1u l=0.45u
+XDPAP   plus_datab plus_data VDD    VDD  sg13_hv_pmos w=1u l=0.45u
+XDPAN   plus_datab plus_data VSS    VSS  sg13_hv_nmos w=0.5u l=0.45u
+XDPBP   plus_drive plus_datab VDD   VDD  sg13_hv_pmos w=4u l=0.45u
+XDPBN   plus_drive plus_datab VSS   VSS  sg13_hv_nmos w=1u l=0.45u
+
+* HOLD gates, sized as the hold timing bench loads the HOLD line
+XDPP3   plus    HOLD    plus_drive  VDD  sg13_hv_pmos w=3u l=0.45u
+XDPN2   plus    plus_datab VSS      VSS  sg13_hv_nmos w=1u l=0.45u
 XDPN3   plus    HOLD    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
 
-XDMP1   dm1     dn_qb   VDD    VDD  sg13_hv_pmos w=3u l=0.45u
-XDMP2   dm2     up_q    dm1    VDD  sg13_hv_pmos w=3u l=0.45u
-XDMP3   minus   HOLD    dm2    VDD  sg13_hv_pmos w=3u l=0.45u
-XDMN1   minus   dn_qb   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
-XDMN2   minus   up_q    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
+* dn and not up
+XDMT1   up_qb   dn_buf  minus_data  VSS  sg13_hv_nmos w=1u l=0.45u
+XDMT2   up_qb   dn_qb   minus_data  VDD  sg13_hv_pmos w=1u l=0.45u
+XDMD    minus_data dn_qb  VSS       VSS  sg13_hv_nmos w=1u l=0.45u
+XDMAP   minus_datab minus_data VDD  VDD  sg13_hv_pmos w=1u l=0.45u
+XDMAN   minus_datab minus_data VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
+XDMBP   minus_drive minus_datab VDD VDD  sg13_hv_pmos w=4u l=0.45u
+XDMBN   minus_drive minus_datab VSS VSS  sg13_hv_nmos w=1u l=0.45u
+
+XDMP3   minus   HOLD    minus_drive VDD  sg13_hv_pmos w=3u l=0.45u
+XDMN2   minus   minus_datab VSS     VSS  sg13_hv_nmos w=1u l=0.45u
 XDMN3   minus   HOLD    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
 
-XDPIP   plusb   plus    VDD    VDD  sg13_hv_pmos w=2u l=0.45u
+* plusb and minusb rise through 1u, because a faster edge kicked the
+* summing switch gates past VDD as their 3u drivers turned off
+XDPIP   plusb   plus    VDD    VDD  sg13_hv_pmos w=1u l=0.45u
 XDPIN   plusb   plus    VSS    VSS  sg13_hv_nmos w=1u l=0.45u
-XDMIP   minusb  minus   VDD    VDD  sg13_hv_pmos w=2u l=0.45u
+XDMIP   minusb  minus   VDD    VDD  sg13_hv_pmos w=1u l=0.45u
 XDMIN   minusb  minus   VSS    VSS  sg13_hv_nmos w=1u l=0.45u
 
 *------------------------------------------------------------------------------
 * Switch drivers
 *------------------------------------------------------------------------------
-* Each switch gate turns on fast and off slowly (a weak 4 um long device), so
-* the summing and dump switches of a cell overlap at every transition and the
-* cascode drain never floats.
+* Each switch gate turns on fast and off slowly, so the summing and dump
+* switches of a cell overlap at every transition and the cascode drain never
+* floats. The slow side is a short switch in series with a long device whose
+* gate is tied to the rail. A long device with a moving gate dumped its
+* channel charge into the switch gate, 0.25 V past the rail.
 
 * NMOS switches, fast rise
-XWA1    snp_o   plusb   VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
-XWA2    snp_o   plusb   VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWA1    snp_o   plusb   VDD    VDD  sg13_hv_pmos w=3u   l=0.45u
+XWA2    snp_o   plusb   wa     VSS  sg13_hv_nmos w=0.3u l=0.45u
+XWA3    wa      VDD     VSS    VSS  sg13_hv_nmos w=0.5u l=4u
 XWB1    snp_d   plus    VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
-XWB2    snp_d   plus    VSS    VSS  sg13_hv_nmos w=0.5u l=4u
-XWC1    snn_o   minusb  VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
-XWC2    snn_o   minusb  VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWB2    snp_d   plus    wb     VSS  sg13_hv_nmos w=0.3u l=0.45u
+XWB3    wb      VDD     VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWC1    snn_o   minusb  VDD    VDD  sg13_hv_pmos w=3u   l=0.45u
+XWC2    snn_o   minusb  wc     VSS  sg13_hv_nmos w=0.3u l=0.45u
+XWC3    wc      VDD     VSS    VSS  sg13_hv_nmos w=0.5u l=4u
 XWD1    snn_d   minus   VDD    VDD  sg13_hv_pmos w=4u   l=0.45u
-XWD2    snn_d   minus   VSS    VSS  sg13_hv_nmos w=0.5u l=4u
+XWD2    snn_d   minus   wd     VSS  sg13_hv_nmos w=0.3u l=0.45u
+XWD3    wd      VDD     VSS    VSS  sg13_hv_nmos w=0.5u l=4u
 
 * PMOS switches, fast fall
-XWE1    spp_o   minus   VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWE1    spp_o   minus   we     VDD  sg13_hv_pmos w=0.3u l=0.45u
+XWE3    we      VSS     VDD    VDD  sg13_hv_pmos w=0.5u l=4u
 XWE2    spp_o   minus   VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
-XWF1    spp_d   minusb  VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWF1    spp_d   minusb  wf     VDD  sg13_hv_pmos w=0.3u l=0.45u
+XWF3    wf      VSS     VDD    VDD  sg13_hv_pmos w=0.5u l=4u
 XWF2    spp_d   minusb  VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
-XWG1    spn_o   plus    VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWG1    spn_o   plus    wg     VDD  sg13_hv_pmos w=0.3u l=0.45u
+XWG3    wg      VSS     VDD    VDD  sg13_hv_pmos w=0.5u l=4u
 XWG2    spn_o   plus    VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
-XWH1    spn_d   plusb   VDD    VDD  sg13_hv_pmos w=0.5u l=4u
+XWH1    spn_d   plusb   wh     VDD  sg13_hv_pmos w=0.3u l=0.45u
+XWH3    wh      VSS     VDD    VDD  sg13_hv_pmos w=0.5u l=4u
 XWH2    spn_d   plusb   VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
 
 *------------------------------------------------------------------------------
@@ -208,5 +261,13 @@ CW27    minus   VSS   5f
 CW28    UP      VSS   10f
 CW29    DN      VSS   10f
 CW30    BIAS_RDY VSS  10f
+CWS1    up_c    VSS   2f
+CWS2    dn_c    VSS   2f
+CWS3    up_buf  VSS   3f
+CWS4    dn_buf  VSS   3f
+CWS5    plus_data   VSS  3f
+CWS6    minus_data  VSS  3f
+CWS7    plus_drive  VSS  3f
+CWS8    minus_drive VSS  3f
 
 .ends blechop_dac

@@ -46,7 +46,8 @@ def write_binary_raw(path, vectors, cut=0):
         handle.write(data[:len(data) - cut])
 
 
-def write_run(folder, mid_low=-0.5, cut=0, drop=None):
+def write_run(folder, mid_low=-0.5, cut=0, drop=None, out_high=3.6, extra=None):
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(DECK)
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
@@ -57,6 +58,8 @@ def write_run(folder, mid_low=-0.5, cut=0, drop=None):
                "v(xip.mid)": np.where(time < 5e-9, 0.0, 3.6),
                "v(out)": np.where(time < 5e-9, 3.6, 0.0)}
     vectors["v(xip.mid)"][5] = mid_low
+    vectors["v(out)"][2] = out_high
+    vectors.update(extra or {})
     if drop:
         del vectors[drop]
     write_binary_raw(os.path.join(folder, "devices.raw"), vectors, cut)
@@ -97,14 +100,16 @@ def test_kick_below_ground_shows_on_the_next_gate(tmp_path):
 
 
 def test_rail_to_rail_and_beyond_are_told_apart(tmp_path):
-    write_run(tmp_path, mid_low=-0.5)
+    run = tmp_path / "ff_cold"
+    write_run(run, mid_low=-0.5)
     output = os.path.join(tmp_path, "listing.rst")
-    assert device_voltages.main([str(tmp_path), output]) == 0
+    assert device_voltages.main([output, str(run)]) == 0
     with open(output) as handle:
         text = handle.read()
-    summary = " ".join(text.split())
-    assert "2 see more than 3.3 V but no more than the supply" in summary
-    assert "and 2 see more than the supply by over 50 mV" in summary
+    row = next(entry for entry in text.splitlines() if entry.startswith("ff_cold (VDD 3.6 V"))
+    # devices, rail to rail, beyond the supply, nodes outside
+    assert row.split(")")[1].split()[:4] == ["4", "2", "2", "1"]
+    assert "top 0.50 V (mid)" in row
     line = next(entry for entry in text.splitlines() if entry.startswith("xip.x2.xmp"))
     assert "4.10" in line and "beyond the supply" in line
 
@@ -121,7 +126,92 @@ def test_cut_raw_fails(tmp_path):
         rows(tmp_path)
 
 
+def nodes(folder):
+    lines = device_voltages.netlist_lines(str(folder), "run.sp")
+    instances = {}
+    device_voltages.flatten(lines, instances)
+    vectors = device_voltages.read_binary_raw(os.path.join(folder, "devices.raw"))
+    return instances, device_voltages.outside_rails(vectors, instances)
+
+
+def test_instances_carry_their_cell(tmp_path):
+    write_run(tmp_path)
+    instances, _ = nodes(tmp_path)
+    assert instances == {"xip": "top", "xip.x1": "inv", "xip.x2": "inv"}
+
+
+def test_node_below_vss_is_listed_with_its_block(tmp_path):
+    write_run(tmp_path, mid_low=-0.5)
+    _, rows = nodes(tmp_path)
+    assert [row[0] for row in rows] == ["xip.mid"]
+    name, cell, lowest, highest, excursion, side = rows[0]
+    assert cell == "top" and side == "below VSS"
+    assert lowest == pytest.approx(-0.5) and highest == pytest.approx(3.6)
+    assert excursion == pytest.approx(0.5)
+
+
+def test_node_above_vdd_is_listed_against_the_supply(tmp_path):
+    # the supply is 3.6 V, so 3.85 V is 0.25 V above it, not 3.85 V
+    write_run(tmp_path, mid_low=0.0, out_high=3.85)
+    _, rows = nodes(tmp_path)
+    assert [row[0] for row in rows] == ["out"]
+    assert rows[0][1] == "deck" and rows[0][5] == "above VDD"
+    assert rows[0][4] == pytest.approx(0.25)
+
+
+def test_small_kick_and_model_nodes_are_not_listed(tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    inner = np.full_like(time, -2.0)
+    write_run(tmp_path, mid_low=-0.09, extra={"v(n.xip.x1.xmn.nsg13_hv_nmos#gp)": inner})
+    _, rows = nodes(tmp_path)
+    assert rows == []
+
+
+def test_nodes_are_ordered_largest_first(tmp_path):
+    write_run(tmp_path, mid_low=-0.3, out_high=3.8)
+    _, rows = nodes(tmp_path)
+    assert [row[0] for row in rows] == ["xip.mid", "out"]
+    write_run(tmp_path, mid_low=-0.15, out_high=4.0)
+    _, rows = nodes(tmp_path)
+    assert [row[0] for row in rows] == ["out", "xip.mid"]
+
+
+def test_worst_of_each_block_in_both_orders():
+    small = ("a.x", "dac", -0.2, 3.6, 0.2, "below VSS")
+    large = ("a.y", "dac", 0.0, 3.9, 0.3, "above VDD")
+    other = ("b.z", "bias", -0.15, 3.6, 0.15, "below VSS")
+    for rows in ([small, large, other], [large, small, other]):
+        worst = device_voltages.worst_by_cell(rows)
+        assert worst == {"dac": large, "bias": other}
+
+
+def test_two_corners_are_listed_apart(tmp_path):
+    write_run(tmp_path / "ff_cold", mid_low=-0.5)
+    write_run(tmp_path / "ff_hot_wcs", mid_low=-0.2)
+    output = os.path.join(tmp_path, "listing.rst")
+    assert device_voltages.main([output, str(tmp_path / "ff_cold"), str(tmp_path / "ff_hot_wcs")]) == 0
+    with open(output) as handle:
+        text = handle.read()
+    assert "3. ff_cold" in text and "4. ff_hot_wcs" in text and "5. Every device" in text
+    every = text.split("5. Every device")[1]
+    line = next(entry for entry in every.splitlines() if entry.startswith("xip.x2.xmp "))
+    assert line.split()[-2:] == ["4.10", "3.80"]
+
+
 def test_missing_run_writes_nothing(tmp_path):
     output = os.path.join(tmp_path, "listing.rst")
-    assert device_voltages.main([str(tmp_path), output]) == 1
+    assert device_voltages.main([output, str(tmp_path / "ff_cold")]) == 1
     assert not os.path.exists(output)
+
+
+def test_one_missing_corner_of_two_writes_nothing(tmp_path):
+    write_run(tmp_path / "ff_cold")
+    output = os.path.join(tmp_path, "listing.rst")
+    assert device_voltages.main([output, str(tmp_path / "ff_cold"), str(tmp_path / "ff_hot_wcs")]) == 1
+    assert not os.path.exists(output)
+
+
+def test_raw_without_supply_fails(tmp_path):
+    write_run(tmp_path, drop="v(vdd)")
+    with pytest.raises(device_voltages.ListingError):
+        nodes(tmp_path)
