@@ -185,13 +185,16 @@ def outside_rails(vectors, instances, supply_node="vdd"):
     Returns (node, cell, lowest, highest, excursion) rows, largest first. The
     cell is that of the deepest instance whose path prefixes the node, so a
     net between blocks belongs to the level that wires them. Model-internal
-    nodes (with #) and branch currents are skipped."""
+    nodes (with #), the kit resistors' thermal nodes (.dt, in kelvin) and
+    branch currents are skipped."""
     if supply_node not in vectors:
         raise ListingError(f"no {supply_node} in the raw file")
     supply = vectors[supply_node]
     rows = []
     for name, wave in vectors.items():
         if name == "time" or "#" in name or name.startswith("i(") or name == supply_node:
+            continue
+        if name.endswith(".dt"):
             continue
         below = -float(np.min(wave))
         above = float(np.max(wave - supply))

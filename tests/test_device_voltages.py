@@ -162,7 +162,8 @@ def test_node_above_vdd_is_listed_against_the_supply(tmp_path):
 def test_small_kick_and_model_nodes_are_not_listed(tmp_path):
     time = np.linspace(0, 10e-9, 11)
     inner = np.full_like(time, -2.0)
-    write_run(tmp_path, mid_low=-0.09, extra={"v(n.xip.x1.xmn.nsg13_hv_nmos#gp)": inner})
+    write_run(tmp_path, mid_low=-0.09, extra={"v(n.xip.x1.xmn.nsg13_hv_nmos#gp)": inner,
+                                              "v(xip.x1.xr1.dt)": np.full_like(time, 4.5)})
     _, rows = nodes(tmp_path)
     assert rows == []
 
