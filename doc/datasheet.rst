@@ -110,8 +110,11 @@ ff_cold    ff       3.6 V   -40 C    bcs
 
 Above 3.3 V every rail-to-rail gate exceeds the 3.3 V supply for which the
 kit rates its thick-oxide MOS. doc/device_voltages.rst lists the largest
-VGS, VDS and VGD of every device at ff_cold, clocked, with the kit's
-ratings, and the nodes that switching kicks past the rails.
+VGS, VDS and VGD of every device at ff_cold and at ff, 105 C, 3.6 V with
+wcs passives, clocked, with the kit's ratings, and the nodes that switching
+kicks more than 0.1 V past the rails. Every such node is in the clock
+generator or on its phase lines. The DAC and the bias stay within 0.1 V of
+the rails at both corners.
 
 The clock generator's timing rows are simulated with VDD and VDIG each
 reaching the block through 1 Ohm and 2 nH, a bond wire and package, and no
@@ -478,8 +481,9 @@ The following are not met, and signoff/pending lists each with its reason.
   the model's T_HOLD are taken with that longer HOLD; the hold-timing rows
   are judged without shunts. At the corner crossings the HOLD width also
   leaves its 16 to 26 ns range (design notes 3.6).
-- At ff_cold switching kicks some clock-generator and DAC nodes past the
-  rails (doc/device_voltages.rst).
+- At ff_cold and at ff, 105 C, 3.6 V switching kicks some clock-generator
+  nodes and phase lines more than 0.1 V past the rails
+  (doc/device_voltages.rst).
 - CI takes longer than its aim of 30 minutes and 200 CPU minutes
   (35.2 minutes and 250.9 CPU
   minutes on 8 cores in the CI run of commit 008f3a4, 38.4 and 272.5 in

@@ -275,6 +275,119 @@ larger reference nor the added bypass PMOS moves that share by more than
 0.1 uVrms (noise, ss_hot, each tried alone). The 12.92 uVrms is the figure
 with the line on its reference.
 
+2.14 Gate-line filter corner fast and hot
+-----------------------------------------
+
+The pseudo-resistors' gates sat on vcp and ndn, so each gate-source voltage
+was the difference of two unrelated bias voltages. XMRP's conductance ran
+from 25 fS at ss_cold to 3.7 nS at ff_hot, a filter corner from 0.0001 Hz
+to 20 Hz. At ff, 105 C, 2.7 V with bcs passives the noise row read 24.56
+uVrms against 16, with 21.1 uVrms from XMRP and 14.8, 10.7 and 10.7 uVrms
+from the beta multiplier's XMN1, XMP2 and XMP1 passed through it (noise,
+ff_hot and ff_hot_low). Each gate now comes from a diode-connected replica
+on the pseudo-resistor's own source and well, fed 50 to 85 nA by a narrow
+copy of the NMOS reference. At zero drain-source voltage the pseudo-resistor
+conducts its forward current over kT/q, and that current is the replica's
+scaled by the size ratio, so the threshold drops out. The conductance is 29
+to 96 pS (corner 0.15 to 0.5 Hz) over the five corners and three crossings,
+read from the noise bench's operating point.
+
+2.15 Replica geometry
+---------------------
+
+A replica with 1 um wide fingers tracked the 0.3 um wide pseudo-resistor
+only within a factor of three over process and temperature, and 0.5 um long
+fingers within a factor of six, because narrow-width and short-channel
+effects move the threshold apart. The replica uses 0.3 um by 1 um fingers,
+which track within a factor of 2.3 alone and 3.3 in the whole circuit
+(operating points of replica and pseudo-resistor at tt, ss and ff and at
+-40, 27 and 105 C).
+
+2.16 Replica node too slow for the power-up
+-------------------------------------------
+
+Replicas 4 um and 2 um long at 5 to 7 nA, the density the pseudo-resistor
+needs, had not settled at the end of the 40 us power-up: at tt the PMOS
+line's replica carried 10 pA against its 7.4 nA sink. The node starts high
+with IB_DAC and only the sink current pulls it down, and at a fixed density
+the settling time grows with the square of the replica's length. The replica
+is now 1 um long at 50 to 85 nA, and at 40 us its current equals its sink's
+at every corner and crossing.
+
+2.17 Junction leakage on the NMOS line
+--------------------------------------
+
+At 105 C the drain junction of the NMOS line's bypass switch XMSBN leaks
+about 20 fA. At the filter's new conductance that holds the line 0.37 mV
+below ndr at DC at ff_hot and 0.36 mV at ss_hot, against 0.02 mV at tt, from
+DC operating points of each line with its switch, not from a bench: the
+benches' operating point after the power-up transient keeps the lines'
+transient state. The PMOS line has no reverse-biased junction on it. The
+kit models no cap_cmim leakage, and about 30 fA of it would move a line by
+1 mV.
+
+2.18 Filter slip hidden by the repaired filter
+----------------------------------------------
+
+With the replica bias of 2.14, the planted slip of XMRN drawn 20 um long
+raises the NMOS line's corner only to a few hertz, and the noise row passed
+at 11.45 uVrms at tt and 11.91 uVrms at ff_hot (noise, on a patched copy).
+The slip now draws XMRP's gate on vgn, the NMOS line's replica node, which
+puts the PMOS line's corner at 50 to 630 Hz. The row then read 47.98 uVrms
+at tt, 38.62 at ff_hot and 32.78 at ss_cold_bcs.
+
+2.19 Level-shifter outputs kicked below ground
+----------------------------------------------
+
+The level shifters' cross-coupled loads were 0.5 um by 3 um PMOS, in triode
+with a large gate-drain capacitance. A falling output dragged the other,
+weakly held output below ground, and the input device's channel charge
+added to it: up_a fell 0.41 V below ground at ff_cold, 3.6 V (devices).
+Each load is now a 0.3 um by 0.45 um switch in series with a 0.5 um by 3 um
+device whose gate is tied to VSS. NMOS keepers of 0.5 um hold the low
+output, and a cascode on VDD takes the input's rising edge. The worst
+level-shifter node stays within 0.06 V of the rails.
+
+2.20 Decode stack inner nodes
+-----------------------------
+
+The decode's three-high PMOS stacks left dp1, dp2, dm1 and dm2 floating
+while the latch changed during HOLD, and channel charge pushed them 0.37 V
+past VDD and, on other code changes, 0.68 V below ground (devices with every
+code change). The decode now has no stacks: a transmission gate forms UP
+and not DN, two inverters drive the result, and the HOLD PMOS passes that
+driven level to plus, which has its own NMOS pull-down.
+
+2.21 Storage node kicked by the decode
+--------------------------------------
+
+A first version gated the decode's transmission gate from up_q itself, and
+the data swing coupled 0.29 V past VDD into the storage node. Buffers
+(up_buf, dn_buf) now drive those gates. The latch's first inverter is
+widened to 4 um and 2 um so that its gate absorbs the channel charge of the
+input gates when HOLD falls, which had taken up_q 0.13 V below ground.
+
+2.22 Switch gates kicked past the rails
+---------------------------------------
+
+The slow side of each switch driver was a 0.5 um by 4 um device with a
+moving gate, and its channel charge went into the switch gate, 0.26 V below
+ground. The slow side is now a short switch in series with the long device,
+whose gate is tied to the rail. The summing switches' fast drivers are 3 um
+and plusb and minusb rise through 1 um, because a 0.12 ns edge kicked the
+summing switch gates 0.096 V past VDD.
+
+2.23 Device listing power-up at ff_cold
+---------------------------------------
+
+With the devices bench's old start (code +1, level shifters set by .ic),
+its power-up transient stopped at ff_cold with "Transient op failed,
+timestep too small" for some versions of the new DAC and not for others,
+and changing only the power-up step from 20 ns to 10 ns or 5 ns flipped the
+result. The devices bench now powers up as the clocked benches do (UP and DN
+high, latch at code 0, shifters free) and converged at every corner run.
+The cause was not found, so this convergence should be taken as fragile.
+
 3. Clock generator
 ==================
 

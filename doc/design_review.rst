@@ -101,9 +101,9 @@ it. Where the covering run is still pending, signoff/pending lists it.
      - At 3.6 V every rail-to-rail gate exceeds the kit's 3.3 V VGS.
      - minor
      - Recorded in the datasheet with the devices above 3.3 V at ff_cold.
-     - make devices (doc/device_voltages.rst); the devices kicked past the
-       rails stay in signoff/pending (clkgen_device_voltages,
-       dac_device_voltages)
+     - make devices (doc/device_voltages.rst); the clock generator's nodes
+       kicked past the rails stay in signoff/pending
+       (clkgen_device_voltages), the DAC's were mended (T5)
    * - DR12
      - The kit's mismatch has no gradient, so a broken common centroid moves
        no figure.
@@ -214,7 +214,7 @@ failing case with the change made and the row, test or run that covers it.
        The fixes tried in the clock generator stopped the whole-circuit
        transient, so the kicks stay listed.
      - make devices (doc/device_voltages.rst); pending
-       (clkgen_device_voltages, dac_device_voltages)
+       (clkgen_device_voltages); the DAC's part was mended (T5)
    * - R6
      - CI took 33 minutes and 231 CPU minutes, with the extracted core,
        faults and model still to come.
@@ -290,3 +290,60 @@ run as stated below.
        a phase is off the rail of the requested state.
      - loop, cmloop, openloop and noise benches; tests/test_benches.py
        (CHOP_SEL held at 0)
+
+4. Third round
+==============
+
+The built specification was read again at a design review, and a few
+cases were run outside CI: the noise bench at the corner crossings, the
+startup bench with a 1 ms supply ramp and the device voltage listing. The
+table gives the cases that the DAC, its bias and its level shifters answer,
+with the change made and the row, test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ff, 105 C, 2.7 V with bcs passives the noise row reads 24.6 uVrms
+       against 16, and 14.8 uVrms at ff, 105 C, 3.6 V with wcs. The
+       PMOS-line pseudo-resistor's gate-source voltage is the difference of
+       two unrelated bias voltages, so its corner rises to about 20 Hz and
+       lets the beta multiplier's noise through.
+     - serious
+     - Each pseudo-resistor's gate comes from a diode replica on its own
+       source and well at 50 to 85 nA, so its conductance holds at 29 to
+       96 pS and the corner at 0.15 to 0.5 Hz (design notes 2.14 to 2.17).
+       The fifth corner ff_hot joins the limits.
+     - noise row at five corners and at the three crossings of ``make
+       crossings`` (doc/crossings.rst); contributor table of the datasheet
+       from ``make noise-table``
+   * - T11
+     - With the repaired filter the DAC filter slip (XMRN drawn 20 um long)
+       raises the corner only to a few hertz, and the noise row passes at
+       11.45 uVrms (tt) and 11.91 (ff_hot).
+     - moderate
+     - The slip now draws XMRP's gate on the NMOS line's replica node, so
+       the PMOS line's corner rises to 50 to 630 Hz. The noise row read
+       47.98 uVrms at tt, 38.62 at ff_hot and 32.78 at ss_cold_bcs on a
+       patched copy before it was filed.
+     - [[fault]] dac_filter_slip in signoff/blechop.toml, fails spec:noise
+   * - T5
+     - At ff_cold, 3.6 V the DAC's level-shifter loads let the input edge
+       couple through to a lightly loaded node: up_a falls 0.41 V below
+       ground, the decode stacks' inner nodes rise 0.37 V past VDD, and the
+       switch gates go 0.26 V below ground. The clock generator's part is
+       mended with its RC delays.
+     - moderate
+     - Level-shifter and driver loads are short switches in series with
+       long devices whose gates sit on a rail, with keepers and an input
+       cascode; the decode has no floating stack nodes; buffers keep the
+       data swing off the storage nodes (design notes 2.19 to 2.22).
+     - make devices at ff_cold and at the crossing ff_hot_wcs
+       (doc/device_voltages.rst): no DAC or bias node more than 0.1 V
+       outside the rails
