@@ -729,7 +729,7 @@ def first_release(vectors, name):
     """Rises of BIAS_RDY and the worst gate-line errors while it is high from the first on.
 
     The bypass closes again while BIAS_RDY is low, which the bias does after a
-    supply rise. Its switches kick the reference nodes by a few millivolts for
+    supply dip or a fast rise. Its switches kick the reference nodes by a few millivolts for
     some nanoseconds at each BIAS_RDY edge, so the lines are judged only
     farther than SWITCH_KICK from every edge.
     """

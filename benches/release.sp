@@ -37,7 +37,7 @@ let linep = v(xdac.vbp) - v(ib_dac)
 write release_step.raw vdd rdy rdyb linen linep
 meas tran full max v(vdd)
 set supply = "$&full"
-let resume = 140e-6 + (full - 2.6) / 5e3
+let resume = 140e-6 + (full - 2.65) / 5e3
 let finish = resume + 20e-6
 set resume = "$&resume"
 set finish = "$&finish"
@@ -60,8 +60,8 @@ let linen = v(xdac.vbn) - v(xdac.ndr)
 let linep = v(xdac.vbp) - v(ib_dac)
 write release_slow.raw vdd rdy rdyb linen linep
 
-* paused at 2.6 V, then on to full supply at 5 mV/us
-alter @vdd[pwl] = [ 0 0 100e-6 2.6 140e-6 2.6 $resume $supply 1 $supply ]
+* paused at 2.65 V, then on to full supply at 5 mV/us
+alter @vdd[pwl] = [ 0 0 100e-6 2.65 140e-6 2.65 $resume $supply 1 $supply ]
 tran 10n $finish 0 20n
 let rdy   = v(bias_rdy)
 let rdyb  = v(xdac.rdyb)

@@ -31,7 +31,7 @@ let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)
 let linep   = v(xopen.xdac.vbp) - v(ib_dac_d)
 let full    = v(vdd)
 set supply  = "$&full"
-let resume  = 140e-6 + (full - 2.6) / 5e3
+let resume  = 140e-6 + (full - 2.65) / 5e3
 let finish  = resume + 20e-6
 set resume  = "$&resume"
 set finish  = "$&finish"
@@ -68,11 +68,11 @@ let linen   = v(xopen.xdac.vbn) - v(xopen.xdac.ndr)
 let linep   = v(xopen.xdac.vbp) - v(ib_dac_d)
 write startup_slow.raw vdd ibias icell icellp vcm_out rdy rdyb linen linep
 
-* Paused ramp, standing for any slower one. The supply stops at 2.6 V, above
+* Paused ramp, standing for any slower one. The supply stops at 2.65 V, above
 * the supply monitor's trip, long enough for BIAS_RDY to rise, then goes on to
 * full supply at 5 mV/us, below what the slope detector reacts to. The
 * released gate lines must hold, or the bypass close again, all the way up.
-alter @vvdd[pwl] = [ 0 0 100e-6 2.6 140e-6 2.6 $resume $supply 1 $supply ]
+alter @vvdd[pwl] = [ 0 0 100e-6 2.65 140e-6 2.65 $resume $supply 1 $supply ]
 tran 10n $finish
 let rdy     = v(xopen.bias_rdy)
 let rdyb    = v(xopen.xdac.rdyb)

@@ -61,9 +61,9 @@ XMOCC  IB_CORE nc ocore VSS  sg13_hv_nmos w=12u l=2u ng=2
 *------------------------------------------------------------------------------
 * VCM divider with supply tap
 *------------------------------------------------------------------------------
-* 165 kOhm a side. The tap at 0.85 VDD feeds the supply monitor.
-XRCM1  VDD   vtap  VSS  rppd w=1u l=191u b=0
-XRCM2  vtap  VCM   VSS  rppd w=1u l=447u b=0
+* 165 kOhm a side. The tap at 0.875 VDD feeds the supply monitor.
+XRCM1  VDD   vtap  VSS  rppd w=1u l=160u b=0
+XRCM2  vtap  VCM   VSS  rppd w=1u l=478u b=0
 XRCM3  VCM   VSS   VSS  rppd w=1u l=638u b=0
 XCCM   VCM   VSS   cap_cmim w=80u l=80u
 
@@ -132,25 +132,6 @@ XMSIP  rrst   rising VDD   VDD  sg13_hv_pmos w=1u   l=0.45u
 XMSIN  rrst   rising VSS   VSS  sg13_hv_nmos w=1u   l=0.45u
 XMRR   cdly   rrst   VSS   VSS  sg13_hv_nmos w=1u   l=1u
 
-* Supply rise since release. dv is held at vref until BIAS_RDY and then
-* floats on XCDV, so it climbs with any later rise of the supply. At vref
-* XMDD carries about 1/500 of XMPD's current (an eighth of XMSL's through
-* XMDV, 32 times denser), so it only pulls cdly below the trip after 0.1 to
-* 0.25 V more supply. The PMOS gate line sits on capacitors to VDD but keeps
-* about 1.7 mV/V of its own to ground, so a ramp too slow for the slope
-* detector still moved it 1 mV off its reference. Each rise now re-closes
-* the bypass briefly. XMDD works on cdly itself, not through rising and
-* XMRR, because the hard reset stopped the transient with "timestep too
-* small" at the next release. The XMDR leakage pulls dv back to vref, so
-* slow drifts that the line filter follows by itself do not trip it. vref
-* runs at 60 nA, so XCVR takes up the kick of the rdyn edge through XMDR.
-XCDV   VDD    dv     cap_cmim w=30u l=30u
-XMDR   dv     rdyn   vref  VSS  sg13_hv_nmos w=1u   l=4u
-XMPV   vref   pd     VDD   VDD  sg13_hv_pmos w=0.4u l=16u
-XMDV   vref   vref   VSS   VSS  sg13_hv_nmos w=8u   l=1u
-XCVR   vref   VSS    cap_cmim w=12u l=12u
-XMDD   cdly   dv     VSS   VSS  sg13_hv_nmos w=1u   l=4u
-
 * Threshold at the reference gate-source voltage. XMTD runs at the current
 * density of the DAC reference diode, so cdly trips near the NMOS line's
 * own voltage and the delay keeps its ratio to the lines' charging across
@@ -205,8 +186,6 @@ CWR4   n1        VSS  5f
 CWR5   p1        VSS  5f
 CWR6   p2        VSS  5f
 CWR7   pd        VSS  5f
-CWR8   dv        VSS  3f
-CWR9   vref      VSS  3f
 
 
 .ends blechop_bias

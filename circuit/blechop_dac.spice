@@ -256,8 +256,12 @@ XWH2    spn_d   plusb   VSS    VSS  sg13_hv_nmos w=2u   l=0.45u
 *------------------------------------------------------------------------------
 * Estimated wire loads
 *------------------------------------------------------------------------------
+* The PMOS gate line is routed over a VDD shield, so its wiring capacitance
+* is to VDD. With 40 fF to ground the released line drifted 0.83 mV from its
+* reference for every volt that the supply rose after BIAS_RDY, and 0.13 mV
+* with the shield.
 CW1     vbn     VSS   40f
-CW2     vbp     VSS   40f
+CW2     vbp     VDD   40f
 CW3     vcn     VSS   30f
 CW4     vcp     VSS   30f
 CW5     ndr     VSS   10f
