@@ -5,8 +5,8 @@ blechop slow ramp bench: BIAS_RDY and the DAC gate lines on supply ramps of 1 ms
 
 .option method=gear reltol=1e-4 rshunt=1e13
 
-* ramped by alter for each run
-VDD     vdd     0  dc {vdd} pwl(0 {vdd} 1 {vdd})
+* stepped to read the full supply, then ramped by alter for each run
+VDD     vdd     0  pwl(0 0 10n {vdd})
 VVDIG   vdig    0  {vdig}
 
 * latch holding, code 0
@@ -27,10 +27,10 @@ CWRDY   bias_rdy 0 20f
 
 .control
 set filetype=ascii
-op
-let full = v(vdd)
-set supply = "$&full"
 save v(vdd) v(bias_rdy) v(xdac.rdyb) v(xdac.vbn) v(xdac.ndr) v(xdac.vbp) v(ib_dac)
+tran 1n 20n
+meas tran full max v(vdd)
+set supply = "$&full"
 
 * 1 ms, then 200 us at full supply
 alter @vdd[pwl] = [ 0 0 1e-3 $supply 1 $supply ]
