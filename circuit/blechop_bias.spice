@@ -81,10 +81,12 @@ XCDU2  VDUMP  VSS    cap_cmim w=100u l=100u
 * Supply monitor
 *------------------------------------------------------------------------------
 * vtap is compared with nrep, two stacked gate-source drops fed from the bias,
-* so the monitor trips between 2.1 V (ff_hot) and 2.5 V (ss_cold), where the
-* reference chain and the DAC cascodes have long been saturated. nrep follows
-* VDD below that, so a dip reads as low. Past the trip the references move
-* less than 0.3 mV up to 3.6 V, so the gate lines need not follow a ramp.
+* so the monitor trips between 2.10 V (ff_hot) and 2.45 V (ss_cold), where
+* the reference chain and the DAC cascodes are saturated. nrep follows VDD
+* below that, so a dip reads as low. Past the trip the references move less
+* than 0.5 mV up to 3.6 V, so the gate lines need not follow a ramp. A tap at
+* 0.85 VDD tripped only 33 mV below the lowest supply at ss, -40 C with bcs
+* passives, and one at 0.9 VDD released at tt where the chain still moved.
 XMPR   nrep   pb    VDD    VDD  sg13_hv_pmos w=8u   l=8u
 XMRR1  nrep   nrep  nrm    VSS  sg13_hv_nmos w=3u   l=2u
 XMRR2  nrm    nrm   VSS    VSS  sg13_hv_nmos w=3u   l=8u

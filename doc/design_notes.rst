@@ -388,6 +388,96 @@ result. The devices bench now powers up as the clocked benches do (UP and DN
 high, latch at code 0, shifters free) and converged at every corner run.
 The cause was not found, so this convergence should be taken as fragile.
 
+2.24 Gate lines released on a slow supply ramp
+----------------------------------------------
+
+With the startup bench's slow ramp lengthened from 100 us to 1 ms, BIAS_RDY
+rose while the supply was still at 2.10 to 2.37 V, and the references moved
+on with the supply while the filtered lines stayed: 160 us after the ramp
+the NMOS line was 36 mV low at tt and 124 mV at ff, 105 C, 2.7 V. The slope
+detector does not see a slow ramp. Rather than wait for the supply to stop,
+the release is now made valid at any supply above the monitor's trip: the
+references are held flat above it (2.25 to 2.27), the trip sits where the
+chain has its headroom (2.28), and the PMOS line no longer follows the
+supply through its wiring (2.29). On ramps of 1 ms and 10 ms every line
+stays within 0.48 mV of its reference once BIAS_RDY has risen at the five
+corners, and within 0.81 mV at the crossings (slow_ramp, doc/crossings.rst).
+
+2.25 Supply-sensitive beta multiplier
+-------------------------------------
+
+XMP2 of the beta multiplier saw the whole supply change across its drain,
+so the bias current rose about 0.9 % from 2.5 to 3.6 V and the DAC
+references moved 2 to 3 mV after the lines were frozen. Both mirrors are
+now wide-swing cascodes, with their cascode gates (nc, pc) from 5 uA
+diodes.
+
+2.26 Cascode inner nodes at low supply
+--------------------------------------
+
+Below about 1.2 V of supply the NMOS cascode's gate nc falls under nb, and
+the inner node n1 between MN1 and its cascode sits within a millivolt of
+ground. At ff_cold the transient stopped there with "timestep too small"
+in the release bench's paused ramp at 0.66 V of supply, and in the 10 ms
+ramp at 1.13 V while the bench still began from an operating point at full
+supply. Three alternatives were run. The original stacked diode in place
+of MN1's cascode left the chain short of headroom at the trip, and the
+lines ended 10 to 19 mV off at ss_cold and ff_cold (release, slow_ramp). A
+cascode on MN2 alone, biased from a replica stack, has no such node and
+passed the release and slow-ramp benches at ff_cold, but the startup
+bench's transient then stopped at ff_cold at the BIAS_RDY edge (trouble at
+node up). Slower BIAS_RDY edges on top of that stopped its power-up. The
+wide-swing version is kept, because it passes the startup row at the five
+corners, and the release bench at ff_cold stays open in signoff/pending.
+The cause of these stops was not found, so convergence at ff_cold should
+be taken as fragile.
+
+2.27 DAC reference mirror
+-------------------------
+
+XMPM, with the supply across it, moved ndr by about 1 mV from 2.5 to 3.6 V.
+It is now cascoded like the PMOS cells, and vcp is mirrored from vcn, not
+from ndr, because ndr now hangs on the vcp cascode and that loop could rest
+at zero current.
+
+2.28 Monitor trip against the chain's headroom
+----------------------------------------------
+
+The supply monitor compared its tap with nc, whose level does not say
+whether the DAC chain is saturated. It now compares the tap with nrep, two
+stacked gate-source drops fed from the bias, so the trip follows the
+chain's own headroom over process and temperature. With the tap at 0.85
+VDD the trip was 2.667 V at ss, -40 C with bcs passives, 33 mV below the
+lowest supply, and with the tap at 0.9 VDD BIAS_RDY rose at 2.19 V at tt,
+where the chain still moved 0.6 mV afterwards. At 0.875 VDD BIAS_RDY rises
+on a 1 ms ramp at 2.10 V (ff_hot) to 2.45 V (ss_cold) and at 1.94 to 2.59 V
+at the crossings (slow_ramp). At ff, 105 C, 3.6 V with wcs passives the
+chain still moves after the trip at 1.94 V, and the 10 ms ramp leaves the
+NMOS line 0.81 mV off.
+
+2.29 PMOS gate line coupled to ground
+-------------------------------------
+
+The PMOS line's filter capacitors sit to VDD, but its 40 fF of estimated
+wiring went to ground, so the released line drifted 0.83 mV from its
+reference for every volt that the supply rose (bias and DAC alone, 1.7 mV/V
+in the whole circuit). The line is to be routed over a VDD shield, so its
+wiring capacitance is to VDD, and the drift is 0.13 mV/V. A supply-rise
+detector that closed the bypass again after 0.1 to 0.25 V of rise was
+tried first. Its hard reset of the ready delay stopped the transient at the
+next release, and once the shield was in it was no longer needed.
+
+2.30 Release time
+-----------------
+
+The 1 us ramp released 18.9 us after the supply at ss_hot, 5.5 % inside
+the startup row. The ready delay's capacitor is halved to 2.9 pF, and the
+lines still settle before the release at every corner (release bench). The
+delay, slope and trip currents now come from their own PMOS diode, because
+mirrored straight from pb the swings of cdly and trip kicked the DAC
+reference by up to 1 mV just as the lines were released. The startup row
+reads 15.44 us at ss_hot, its worst corner (startup).
+
 3. Clock generator
 ==================
 

@@ -347,3 +347,22 @@ with the change made and the row, test or run that covers each.
      - make devices at ff_cold and at the crossing ff_hot_wcs
        (doc/device_voltages.rst): no DAC or bias node more than 0.1 V
        outside the rails
+   * - T14
+     - With the startup bench's slow ramp lengthened to 1 ms, BIAS_RDY rises
+       at 2.10 to 2.37 V while the supply is still rising. The references
+       move on with the supply and the filtered lines stay, so 160 us after
+       the ramp the NMOS line is 36 mV low at tt and 124 mV at ff, 105 C,
+       2.7 V with bcs passives, and a cell runs near 18 % low for about a
+       second. The slope detector does not see a slow ramp.
+     - serious
+     - The release is made valid at any supply above the trip: both
+       beta-multiplier mirrors and the DAC's PMOS reference mirror are
+       cascoded, the monitor trips against a replica of the chain's
+       headroom, and the PMOS line is routed over a VDD shield (design
+       notes 2.24 to 2.30). The ready delay is halved, so the startup row
+       keeps its margin.
+     - startup row at five corners, whose bench gains a ramp that pauses at
+       2.65 V for 40 us and resumes at 5 mV/us, with every line judged
+       while BIAS_RDY is high; slow_ramp bench (1 ms and 10 ms) outside CI
+       by ``make slow-ramp`` (doc/crossings.rst); release bench at ff_cold
+       open in signoff/pending

@@ -139,6 +139,8 @@ A fresh machine needs two commands: `make sim` runs the main job and
 | `make bench BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make crossings` | runs the block, start-up, loop, hold-timing and function benches at the three corner crossings of benches/crossings.toml, outside CI (doc/crossings.rst) |
 | `make devices` | lists the nodes outside the rails and the largest VGS, VDS and VGD of every device at ff_cold and at the crossing ff_hot_wcs, clocked, into doc/device_voltages.rst, outside CI |
+| `make slow-ramp` | runs the slow-ramp bench (bias and DAC, supply ramps of 1 ms and 10 ms) at the five corners and the three crossings, outside CI (doc/crossings.rst) |
+| `make noise-table` | runs the noise bench at the five corners and the three crossings and writes doc/noise_contributors.rst, the largest contributors at tt and at the worst of them, outside CI |
 
 A whole `make test` took 35.2 minutes of wall time and 250.9 CPU minutes on 8 cores in the CI run of commit 008f3a4, and 38.4 and 272.5 minutes, with the same figures, in that of commit f630c3a (bench minutes from benches/run_times.py on that run's folders: offset 66.9 in 24 runs, stepmatch 53.6, pattern 33.9, model 21.0, function 20.7), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
 `.ci/run` installs the packages, checks for the tools and the klayout module, and calls `make test`.
