@@ -74,6 +74,7 @@ devices: layout
 NOISE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 noise-table: layout | build
 	rm -rf build/noise
+	mkdir -p build/noise
 	for corner in $(NOISE_CORNERS); do echo "$(CONFIG) $$corner"; done > build/noise.jobs
 	for corner in $(CROSSING_CORNERS); do echo "$(CROSSINGS) $$corner"; done >> build/noise.jobs
 	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim $$0 noise --corner $$1 --out build/noise/$$1 \

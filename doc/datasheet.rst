@@ -97,7 +97,8 @@ sequence of section 9.2, 32 clocks a code.
 5. Operating conditions
 =======================
 
-The corners below are simulated for every row.
+The corners below are simulated for every row, except that the pattern,
+step match, test-mode step and model rows stay at the first four.
 
 =========  =======  ======  =======  ==================
 Corner     Process  VDD     Temp     Resistor, MIM cap
@@ -106,6 +107,7 @@ tt         tt       3.3 V   27 C     typical
 ss_hot     ss       2.7 V   105 C    wcs
 ss_cold    ss       2.7 V   -40 C    wcs
 ff_cold    ff       3.6 V   -40 C    bcs
+ff_hot     ff       2.7 V   105 C    bcs
 =========  =======  ======  =======  ==================
 
 Above 3.3 V every rail-to-rail gate exceeds the 3.3 V supply for which the
@@ -142,20 +144,26 @@ blechop_ctrl    code register and test-mode sequencer, SystemVerilog, kit standa
 ==============  ========================================================================
 
 At power-up the DAC gate lines charge through bypass switches from the
-30 uA reference. BIAS_RDY opens the bypass only after the supply has stopped
-rising (a rise faster than about 12 mV/us holds it) and a ready delay has
-run from the bias current, so every line ends within 0.4 mV of its
-reference. It rises at most 18.7 us after the end of the supply rise over
-the corners and crossings (release bench). Every bench powers up for 40 us
-and refuses a figure unless BIAS_RDY is high, the bypass switches are off and
-each line is within 1 mV of its reference.
+30 uA reference. BIAS_RDY opens the bypass once the supply monitor sees the
+reference chain's headroom (a trip at 2.10 to 2.45 V over the corners), no
+rise faster than about 12 mV/us is under way, and a ready delay has run from
+the bias current. Above the trip the references move by less than 0.5 mV up
+to 3.6 V, so the released lines stay on them on any later rise of the
+supply. On ramps of 1 us and 100 us, on a ramp that pauses at 2.65 V and
+resumes, and on ramps of 1 ms and 10 ms, every line stays within 0.54 mV of
+its reference while BIAS_RDY is high at the five corners (startup and
+slow_ramp benches, doc/crossings.rst). BIAS_RDY rises at most 15.5 us after
+a 1 us ramp (startup, ss_hot). Every bench powers up for 40 us and refuses
+a figure unless BIAS_RDY is high, the bypass switches are off and each line
+is within 1 mV of its reference.
 
 7. Electrical characteristics
 =============================
 
 The table gives every row of the specification and the project's own rows
-with its least, typical (tt) and greatest figure over the four corners,
-all from the CI run of commit 008f3a4 (``make test`` on a clean clone). The
+with its least, typical (tt) and greatest figure over the five corners (the
+pattern, step match, test-mode step and model rows over the first four),
+all from the CI run of commit 7b0a51d (``make test`` on a clean clone). The
 column "From" says what made the figure: the whole circuit with the drawn
 core extracted (wiring capacitance) and the other blocks on their
 schematics, a block's schematic, the model, or the controller's RTL and
@@ -165,40 +173,40 @@ samples at each corner. README.md gives the figure at each corner.
 ===================================  ==================  ==========  ==========  ==========  ========================
 Row                                  Limit               Least       tt          Greatest    From
 ===================================  ==================  ==========  ==========  ==========  ========================
-step, tt (main_function_typ)         1.00 to 1.10 V      -           1.014 V     -           whole, extracted core
-step (main_function)                 0.60 to 1.60 V      0.896 V     1.014 V     1.189 V     whole, extracted core
-supply power (power)                 at most 4 mW, tt    -           2.09 mW     -           whole, extracted core
-loop phase margin (loop_pm)          at least 50 deg     73.1 deg    80.1 deg    82.9 deg    whole, extracted core
-common-mode loop margin (cmfb_pm)    at least 45 deg     67.8 deg    70.2 deg    71.7 deg    whole, extracted core
-output noise (noise)                 at most 16 uVrms    9.28 uVrms  10.64       12.95       whole, extracted core
-residual offset (offset) (a)         at most 1.5 mV      0.386 mV    0.395       0.415       whole, extracted core
-pattern error (pattern)              at most 0.2 %       0.026 %     0.030       0.037       whole, extracted core
-step match (step_match)              at most 2 %         0.0002 %    0.0015      0.0043      whole, extracted, co-sim
-test-mode step (step_reported)       reported            0.898 V     1.014       1.189       whole, extracted, co-sim
-start-up settling (startup)          at most 20 us       9.3 us      13.5        18.9        whole, extracted core
-open-loop gain (stretch)             at least 70 dB      97.4 dB     103.6       106.1       whole, extracted core
-model agreement (model_agreement)    at most 2 %         0.21 %      0.27        0.27        model and whole circuit
-model SNR (stretch) (model_snr)      at least 95 dB      87.7 dB     90.0        92.0        model
+step, tt (main_function_typ)         1.00 to 1.10 V      -           1.013 V     -           whole, extracted core
+step (main_function)                 0.60 to 1.60 V      0.902 V     1.013 V     1.184 V     whole, extracted core
+supply power (power)                 at most 4 mW, tt    -           2.13 mW     -           whole, extracted core
+loop phase margin (loop_pm)          at least 50 deg     70.3 deg    80.1 deg    83.0 deg    whole, extracted core
+common-mode loop margin (cmfb_pm)    at least 45 deg     64.5 deg    70.2 deg    71.7 deg    whole, extracted core
+output noise (noise)                 at most 16 uVrms    8.71 uVrms  9.31        10.05       whole, extracted core
+residual offset (offset) (a)         at most 1.5 mV      0.179 mV    0.310       0.323       whole, extracted core
+pattern error (pattern)              at most 0.2 %       0.012 %     0.012       0.028       whole, extracted core
+step match (step_match)              at most 2 %         0.0014 %    0.0024      0.0032      whole, extracted, co-sim
+test-mode step (step_reported)       reported            0.904 V     1.014       1.184       whole, extracted, co-sim
+start-up settling (startup)          at most 20 us       7.6 us      11.0        15.4        whole, extracted core
+open-loop gain (stretch)             at least 70 dB      88.7 dB     103.6       106.0       whole, extracted core
+model agreement (model_agreement)    at most 2 %         0.31 %      0.39        0.58        model and whole circuit
+model SNR (stretch) (model_snr)      at least 95 dB      89.6 dB     91.0        92.4        model
 controller failures (logic_bench)    0                   -           0           -           RTL and model
 unknown outputs (logic_reset)        0                   -           0           -           RTL
 setup slack (flow_setup)             at least 0 ns       -           4.165 ns    -           routed, slow and fast
 hold slack (flow_hold)               at least 0 ns       -           0.125 ns    -           routed, slow and fast
 route violations (flow_route)        0                   -           0           -           routed
-core open-loop gain (b)              at least 70 dB      114.8 dB    120.2       120.8       core alone, extracted
-DAC step-current match               at most 2 %         0.145 %     0.158       0.176       DAC schematic
-DAC least VDS - VDSAT                at least 0 mV       121 mV      146         155         DAC schematic
-HOLD width, even against odd         at most 20 ps       0.02 ps     0.27        0.42        clock generator (c)
+core open-loop gain (b)              at least 70 dB      113.8 dB    120.2       120.8       core alone, extracted
+DAC step-current match               at most 2 %         0.055 %     0.067       0.078       DAC schematic
+DAC least VDS - VDSAT                at least 0 mV       124 mV      149         189         DAC schematic
+HOLD width, even against odd         at most 20 ps       0.01 ps     0.27        0.42        clock generator (c)
 HOLD width, least                    at least 16 ns      16.56 ns    20.52       25.08       clock generator (c)
 HOLD width, greatest                 at most 26 ns       16.56 ns    20.52       25.08       clock generator (c)
 chop gap, least                      at least 3 ns       4.00 ns     4.96        6.48        clock generator (c)
 chop gap, greatest                   at most 9 ns        4.00 ns     4.96        6.48        clock generator (c)
 old phase falls after HOLD rises     at least 1 ns       2.14 ns     3.18        5.34        clock generator (c)
-HOLD falls after new phase rises     at least 8 ns       9.88 ns     11.71       12.13       clock generator (c)
+HOLD falls after new phase rises     at least 8 ns       8.84 ns     11.71       12.13       clock generator (c)
 HOLD falls after CLK                 at least 14 ns      17.65 ns    22.04       27.48       clock generator (c)
 ===================================  ==================  ==========  ==========  ==========  ========================
 
-(a) At ff_cold five of six samples: sample 5 stopped in its power-up
-transient, and the offset row is open in signoff/pending. (b) The core
+(a) At ff_cold four of six samples: samples 4 and 5 stopped in their
+power-up transient, and the offset row is open in signoff/pending. (b) The core
 alone in unity feedback with 10 pF loads (coregain bench,
 signoff/blechop_core.toml). (c) Schematic, without node shunts, with
 stand-ins for the DAC gates on HOLD (section 12).
@@ -214,15 +222,22 @@ co-simulated controller (section 9.3). With chopping off the same run gives
 +1 and -1 steps that differ by 0.49 % at tt and 1.32 % at ss_hot, which is
 the amplifier's unchopped offset.
 
+The DAC cells and the feedback resistors set the noise at every corner.
+The tables below give the largest contributors at tt and at the worst
+corner or crossing, written by benches/noise_contributors.py from the noise
+bench's runs (``make noise-table``).
+
+.. include:: noise_contributors.rst
+
 Each configuration plants its faults in a copy of the project and must see
 a row or check fail. The table gives each fault's catch in the CI run of
-commit 008f3a4.
+commit 7b0a51d.
 
 ==================================  ===================  ===========================================
 Fault                               Block                Caught by
 ==================================  ===================  ===========================================
 hold_resistor_slip.patch            clock generator      hold_width_min, 2.44 ns at ff_cold
-dac_filter_slip.patch               DAC filter           noise, 27.11 uVrms at ss_hot
+dac_filter_slip.patch               DAC filter           noise, 51.80 uVrms at ff_cold
 logic_chop_bit_slip.patch           controller RTL       logic_bench, 515 failures
 layout_wiring_slip.patch            drawn core           LVS, FOLDA and FOLDB unmatched
 ==================================  ===================  ===========================================
@@ -408,23 +423,23 @@ bias and DAC with the same 10 fF node shunts as the transistor step, T_EXCESS, V
 step (16 clocks of code 0, 32 of +1, chopping on), and V_NOISE from a
 whole-circuit .noise at code +1, so the DAC and its bias count. The model
 then runs the same drive, and model_agreement compares its step with the
-transistors'. The table gives the parameters and figures of the CI run of commit 008f3a4.
+transistors'. The table gives the parameters and figures of the CI run of commit 7b0a51d.
 
 ========================  ========  ========  ========  ========
 Parameter or figure       tt        ss_hot    ss_cold   ff_cold
 ========================  ========  ========  ========  ========
-I_UNIT (uA)               29.76     24.65     26.94     37.82
+I_UNIT (uA)               29.71     24.74     27.04     37.64
 R_FB (kOhm)               20.00     22.34     21.79     17.83
 C_FB (pF)                 40.06     44.08     44.05     36.06
-T_HOLD (ns)               23.50     29.23     24.63     18.91
-T_EXCESS (ns)             32.63     51.10     36.84     21.58
+T_HOLD (ns)               23.50     29.23     24.63     18.90
+T_EXCESS (ns)             31.52     49.42     36.00     20.83
 V_OFFSET (uV)             18.7      19.8      17.1      16.8
-V_RIPPLE (uV)             -112.6    -180.4    -133.5    -93.6
-V_NOISE (uVrms)           10.64     12.95     9.28      9.35
-model step (V)            0.9971    0.8680    0.9615    1.1794
-transistor step (V)       0.9998    0.8703    0.9636    1.1822
-agreement (%)             0.268     0.263     0.215     0.235
-SNR (dB)                  90.05     87.65     90.85     91.99
+V_RIPPLE (uV)             -104.5    -172.6    -135.1    -87.6
+V_NOISE (uVrms)           9.31      10.05     9.12      8.71
+model step (V)            0.9952    0.8710    0.9651    1.1738
+transistor step (V)       0.9991    0.8761    0.9689    1.1774
+agreement (%)             0.392     0.581     0.397     0.307
+SNR (dB)                  90.97     89.61     91.00     92.41
 ========================  ========  ========  ========  ========
 
 The model bench's step is shorter than the function bench's (32 clocks of
@@ -434,11 +449,11 @@ transistors over the same drive and windows.
 
 The model's noise sets its SNR, which misses the 95 dB stretch row at every
 corner. With V_NOISE set to 0 the tt record gives 97.67 dB (doc/model.rst).
-The planted DAC filter slip (tests/faults/dac_filter_slip.patch, the NMOS
-gate-line filter device drawn 20 um long where 200 um is due) fails the
-noise row and moves V_NOISE at tt from 10.64 to 22.02 uVrms and the SNR from
-90.05 to 84.34 dB (signoff sim of the noise and model benches on a patched
-copy, doc/model.rst section 5).
+The planted DAC filter slip (tests/faults/dac_filter_slip.patch, the PMOS
+gate-line filter device's gate drawn on the NMOS line's replica node) fails
+the noise row at every corner, at 33.6 to 51.8 uVrms in the CI run of
+commit 7b0a51d, and the model's V_NOISE, taken from the same bench, rises
+with it (doc/model.rst section 5).
 
 11. Typical curves
 ==================
@@ -484,7 +499,6 @@ The following are not met, and signoff/pending lists each with its reason.
 - At ff_cold and at ff, 105 C, 3.6 V switching kicks some clock-generator
   nodes and phase lines more than 0.1 V past the rails
   (doc/device_voltages.rst).
-- CI takes longer than its aim of 30 minutes and 200 CPU minutes
-  (35.2 minutes and 250.9 CPU
-  minutes on 8 cores in the CI run of commit 008f3a4, 38.4 and 272.5 in
-  that of commit f630c3a)..
+- CI takes longer than its aim of 30 minutes and 200 CPU minutes (53.6
+  minutes and 379.4 CPU minutes on 8 cores in the CI run of commit
+  7b0a51d).

@@ -400,8 +400,9 @@ the release is now made valid at any supply above the monitor's trip: the
 references are held flat above it (2.25 to 2.27), the trip sits where the
 chain has its headroom (2.28), and the PMOS line no longer follows the
 supply through its wiring (2.29). On ramps of 1 ms and 10 ms every line
-stays within 0.48 mV of its reference once BIAS_RDY has risen at the five
-corners, and within 0.81 mV at the crossings (slow_ramp, doc/crossings.rst).
+stays within 0.25 mV of its reference once BIAS_RDY has risen at the five
+corners, and within 0.34 mV at the crossings (``make slow-ramp``,
+doc/crossings.rst).
 
 2.25 Supply-sensitive beta multiplier
 -------------------------------------
@@ -451,9 +452,10 @@ VDD the trip was 2.667 V at ss, -40 C with bcs passives, 33 mV below the
 lowest supply, and with the tap at 0.9 VDD BIAS_RDY rose at 2.19 V at tt,
 where the chain still moved 0.6 mV afterwards. At 0.875 VDD BIAS_RDY rises
 on a 1 ms ramp at 2.10 V (ff_hot) to 2.45 V (ss_cold) and at 1.94 to 2.59 V
-at the crossings (slow_ramp). At ff, 105 C, 3.6 V with wcs passives the
-chain still moves after the trip at 1.94 V, and the 10 ms ramp leaves the
-NMOS line 0.81 mV off.
+at the crossings (slow_ramp). The replica also mends the dip at ff, 105 C, 3.6 V
+with wcs passives, where a supply dip to 1.2 V left BIAS_RDY at the supply:
+BIAS_RDY now falls to 0.3 uV during the dip and rises again 15.2 us after
+the supply returns (bias_block at ff_hot_wcs).
 
 2.29 PMOS gate line coupled to ground
 -------------------------------------

@@ -117,29 +117,31 @@ of the signal. The testbench fails if an integrator leaves +-8.
 
 The parameters and figures of the model bench at each corner are given in
 the datasheet (doc/datasheet.rst, section 10), from the CI run of commit
-008f3a4. ``signoff sim signoff/blechop.toml model --corner CORNER`` printed the
-same figures before that run.
+7b0a51d.
 The SNR stretch row is missed at every corner. V_NOISE against a sine of
 0.5 of the unit code sets it: with V_NOISE set to 0 and the other tt
-parameters, the same record gives 97.67 dB. The bench took 5.3 to 6.2 CPU
-minutes a corner in those runs, of which the transistor step took about
-200 s, the two .noise states about 75 s, the clocked HOLD run 35 to 45 s
-and the SNR record in Icarus about 25 s.
+parameters of the CI run of commit 008f3a4, the same record gave 97.67 dB.
+The bench took 5.3 to 6.2 CPU minutes a corner in that run, of which the
+transistor step took about 200 s, the two .noise states about 75 s, the
+clocked HOLD run 35 to 45 s and the SNR record in Icarus about 25 s, and
+7.2 CPU minutes a corner on average and 7.5 at most in the CI run of commit
+7b0a51d.
 
 5. Planted fault
 ================
 
-tests/faults/dac_filter_slip.patch draws the DAC's NMOS gate-line filter
-device XMRN 20 um long instead of 200 um. The noise row then reads
-22.0 uVrms at tt and 27.1 uVrms at ss_hot against 16 uVrms (``signoff sim
-signoff/blechop.toml noise --corner tt`` and ``--corner ss_hot`` on a
-patched copy), and the model bench on that copy at tt gives the figures
-below.
+tests/faults/dac_filter_slip.patch draws the gate of the DAC's PMOS
+gate-line filter device XMRP on vgn, the NMOS line's replica node, where
+vgp is meant. The PMOS line's filter corner then rises into the band, and
+the noise row reads 33.6 to 51.8 uVrms against 16 uVrms (faults of the CI
+run of commit 7b0a51d). The model bench on a patched copy of that commit
+at tt (``signoff sim signoff/blechop.toml model --corner tt``) gives the
+figures below, against the CI run's own at tt.
 
 ===========  ==========  ==========  =====
 Figure       as drawn    with slip   Unit
 ===========  ==========  ==========  =====
-V_NOISE      10.635      22.021      uVrms
-SNR          90.05       84.34       dB
-agreement    0.267       0.264       %
+V_NOISE      9.312       47.839      uVrms
+SNR          90.97       77.75       dB
+agreement    0.392       0.378       %
 ===========  ==========  ==========  =====

@@ -38,52 +38,54 @@ that window.
 
 The table gives every row with its worst figure at each corner (tt at
 3.3 V and 27 C; ss_hot and ss_cold at 2.7 V, 105 C and -40 C; ff_cold at
-3.6 V and -40 C). All figures come from the CI run of commit 008f3a4 on a
-clean clone (`make test`): `signoff run signoff/blechop_core.toml`, which
-printed SIGNOFF PASS (zero DRC errors in the kit's KLayout deck, an LVS
-match, and the core gain row on the extracted core), and `signoff run
-signoff/blechop.toml`, which printed SIGNOFF OPEN because the offset row is
-open. In the whole-circuit benches the core is the extracted one (wiring
-capacitance, parasitics "c") and the bias, DAC, clock generator and
-feedback network are schematics; signoff prints "met on the schematic" for
-these rows because those four blocks are not drawn. The last column says
-what each figure comes from. The benches put 10 fF from every node to
-ground for convergence, which lowers the tt step from 1.033 V to 1.014 V
-(design notes 4.21). Rows that are not met, and parts not yet built, are
-listed with their reasons in [signoff/pending](signoff/pending).
+3.6 V and -40 C; ff_hot at 2.7 V and 105 C). The pattern, step match,
+test-mode step and model rows run at the first four. All figures come from
+the CI run of commit 7b0a51d on a clean clone (`make test`): `signoff run
+signoff/blechop_core.toml`, which printed SIGNOFF PASS (zero DRC errors in
+the kit's KLayout deck, an LVS match, and the core gain row on the
+extracted core), and `signoff run signoff/blechop.toml`, which printed
+SIGNOFF OPEN because the offset row is open. In the whole-circuit benches
+the core is the extracted one (wiring capacitance, parasitics "c") and the
+bias, DAC, clock generator and feedback network are schematics; signoff
+prints "met on the schematic" for these rows because those four blocks are
+not drawn. The last column says what each figure comes from. The benches
+put 10 fF from every node to ground for convergence, which lowered the tt
+step from 1.033 V to 1.014 V when it was measured (design notes 4.21).
+Rows that are not met, and parts not yet built, are listed with their
+reasons in [signoff/pending](signoff/pending).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | from |
-|---|---|---|---|---|---|---|
-| step, tt (main_function_typ) | 1.00 to 1.10 V | 1.014 V | - | - | - | whole circuit, core extracted |
-| step (main_function) | 0.60 to 1.60 V | 1.014 V | 0.896 | 0.989 | 1.189 | whole circuit, core extracted |
-| supply power (power) | at most 4 mW (tt) | 2.09 mW | - | - | - | whole circuit, core extracted |
-| loop phase margin (loop_pm) | at least 50 deg | 80.1 deg | 73.1 | 76.6 | 82.9 | whole circuit, core extracted |
-| common-mode loop phase margin (cmfb_pm) | at least 45 deg | 70.2 deg | 67.8 | 71.5 | 71.7 | whole circuit, core extracted |
-| output noise (noise) | at most 16 uVrms | 10.64 uVrms | 12.95 | 9.28 | 9.35 | whole circuit, core extracted, .noise estimate |
-| residual offset, worst of 6 seeds (offset) | at most 1.5 mV | 0.395 mV | 0.415 | 0.414 | 0.386 (5 of 6; sample 5 stopped) | whole circuit, core extracted |
-| pattern error (pattern) | at most 0.2 % | 0.030 % | 0.037 | 0.035 | 0.026 | whole circuit, core extracted |
-| step match, test mode (step_match) | at most 2 % | 0.0015 % | 0.0019 | 0.0043 | 0.0002 | whole circuit, core extracted, controller co-simulated |
-| test-mode step (step_reported) | reported | 1.014 V | 0.898 | 0.991 | 1.189 | whole circuit, core extracted, controller co-simulated |
-| start-up settling (startup) | at most 20 us | 13.5 us | 18.9 | 15.2 | 9.3 | whole circuit, core extracted |
-| open-loop gain, stretch (open_loop_gain) | at least 70 dB | 103.6 dB | 97.4 | 103.3 | 106.1 | whole circuit, core extracted |
-| model step against transistors (model_agreement) | at most 2 % | 0.27 % | 0.26 | 0.21 | 0.23 | model against whole circuit, core extracted |
-| model SNR, stretch (model_snr) | at least 95 dB | 90.0 dB | 87.7 | 90.9 | 92.0 | model |
-| controller testbench failures (logic_bench) | 0 | 0 | - | - | - | RTL and model, Icarus |
-| controller unknown outputs after reset (logic_reset) | 0 | 0 | - | - | - | RTL, Icarus |
-| controller setup slack (flow_setup) | at least 0 ns | 4.165 ns | - | - | - | routed, slow and fast, 5 % derate |
-| controller hold slack (flow_hold) | at least 0 ns | 0.125 ns | - | - | - | routed, slow and fast, 5 % derate |
-| controller route violations (flow_route) | 0 | 0 | - | - | - | routed |
-| core open-loop gain (core_gain, blechop_core) | at least 70 dB | 120.2 dB | 114.8 | 120.2 | 120.8 | core alone, extracted |
-| DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.158 % | 0.145 | 0.176 | 0.165 | DAC, schematic |
-| DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 146 mV | 155 | 121 | 141 | DAC, schematic |
-| HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | clock generator, schematic |
-| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
-| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | clock generator, schematic |
-| chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
-| chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | clock generator, schematic |
-| old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | clock generator, schematic |
-| HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | clock generator, schematic |
-| HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | clock generator, schematic |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| step, tt (main_function_typ) | 1.00 to 1.10 V | 1.013 V | - | - | - | - | whole circuit, core extracted |
+| step (main_function) | 0.60 to 1.60 V | 1.013 V | 0.902 | 0.995 | 1.184 | 1.117 | whole circuit, core extracted |
+| supply power (power) | at most 4 mW (tt) | 2.13 mW | - | - | - | - | whole circuit, core extracted |
+| loop phase margin (loop_pm) | at least 50 deg | 80.1 deg | 73.1 | 76.6 | 82.8 | 70.3 | whole circuit, core extracted |
+| common-mode loop phase margin (cmfb_pm) | at least 45 deg | 70.2 deg | 67.8 | 71.5 | 71.7 | 64.5 | whole circuit, core extracted |
+| output noise (noise) | at most 16 uVrms | 9.31 uVrms | 10.05 | 9.12 | 8.71 | 9.74 | whole circuit, core extracted, .noise estimate |
+| residual offset, worst of 6 seeds (offset) | at most 1.5 mV | 0.310 mV | 0.323 | 0.312 | 0.179 (4 of 6; samples 4 and 5 stopped) | - | whole circuit, core extracted |
+| pattern error (pattern) | at most 0.2 % | 0.012 % | 0.028 | 0.023 | 0.013 | - | whole circuit, core extracted |
+| step match, test mode (step_match) | at most 2 % | 0.0024 % | 0.0032 | 0.0015 | 0.0014 | - | whole circuit, core extracted, controller co-simulated |
+| test-mode step (step_reported) | reported | 1.014 V | 0.904 | 0.996 | 1.184 | - | whole circuit, core extracted, controller co-simulated |
+| start-up settling (startup) | at most 20 us | 11.0 us | 15.4 | 12.1 | 7.6 | 9.4 | whole circuit, core extracted |
+| open-loop gain, stretch (open_loop_gain) | at least 70 dB | 103.6 dB | 97.3 | 103.3 | 106.0 | 88.7 | whole circuit, core extracted |
+| model step against transistors (model_agreement) | at most 2 % | 0.39 % | 0.58 | 0.40 | 0.31 | - | model against whole circuit, core extracted |
+| model SNR, stretch (model_snr) | at least 95 dB | 91.0 dB | 89.6 | 91.0 | 92.4 | - | model |
+| controller testbench failures (logic_bench) | 0 | 0 | - | - | - | - | RTL and model, Icarus |
+| controller unknown outputs after reset (logic_reset) | 0 | 0 | - | - | - | - | RTL, Icarus |
+| controller setup slack (flow_setup) | at least 0 ns | 4.165 ns | - | - | - | - | routed, slow and fast, 5 % derate |
+| controller hold slack (flow_hold) | at least 0 ns | 0.125 ns | - | - | - | - | routed, slow and fast, 5 % derate |
+| controller route violations (flow_route) | 0 | 0 | - | - | - | - | routed |
+| core open-loop gain (core_gain, blechop_core) | at least 70 dB | 120.2 dB | 114.8 | 120.2 | 120.8 | 113.8 | core alone, extracted |
+| DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.067 % | 0.061 | 0.078 | 0.071 | 0.055 | DAC, schematic |
+| DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 149 mV | 158 | 124 | 144 | 189 | DAC, schematic |
+| HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | 0.01 | clock generator, schematic |
+| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | 18.98 | clock generator, schematic |
+| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | 18.98 | clock generator, schematic |
+| chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | 4.50 | clock generator, schematic |
+| chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | 4.51 | clock generator, schematic |
+| old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | 4.64 | clock generator, schematic |
+| HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | 8.84 | clock generator, schematic |
+| HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | 20.75 | clock generator, schematic |
 
 The 10 fF node shunts of the clocked benches also lengthen HOLD, from
 20.50 ns to 23.50 ns at tt (29.23 ns at ss_hot), so the clocked figures and
@@ -137,12 +139,12 @@ A fresh machine needs two commands: `make sim` runs the main job and
 | `make layout` | writes build/gds/blechop_core.gds from layout/blechop_core.py (klayout.db and the kit's PCells); GDS is never committed |
 | `make layout-plot` | draws doc/plots/blechop_core_layout.png from that GDS |
 | `make bench BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
-| `make crossings` | runs the block, start-up, loop, hold-timing and function benches at the three corner crossings of benches/crossings.toml, outside CI (doc/crossings.rst) |
+| `make crossings` | runs the block, start-up, release, loop, noise, hold-timing and function benches at the three corner crossings of benches/crossings.toml, outside CI (doc/crossings.rst) |
 | `make devices` | lists the nodes outside the rails and the largest VGS, VDS and VGD of every device at ff_cold and at the crossing ff_hot_wcs, clocked, into doc/device_voltages.rst, outside CI |
 | `make slow-ramp` | runs the slow-ramp bench (bias and DAC, supply ramps of 1 ms and 10 ms) at the five corners and the three crossings, outside CI (doc/crossings.rst) |
 | `make noise-table` | runs the noise bench at the five corners and the three crossings and writes doc/noise_contributors.rst, the largest contributors at tt and at the worst of them, outside CI |
 
-A whole `make test` took 35.2 minutes of wall time and 250.9 CPU minutes on 8 cores in the CI run of commit 008f3a4, and 38.4 and 272.5 minutes, with the same figures, in that of commit f630c3a (bench minutes from benches/run_times.py on that run's folders: offset 66.9 in 24 runs, stepmatch 53.6, pattern 33.9, model 21.0, function 20.7), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
+A whole `make test` took 53.6 minutes of wall time and 379.4 CPU minutes on 8 cores in the CI run of commit 7b0a51d (bench minutes from benches/run_times.py on that run's folders: offset 88.4 in 24 runs, stepmatch 76.6, pattern 53.7, startup 35.1, function 30.5, model 28.6), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
 `.ci/run` installs the packages, checks for the tools and the klayout module, and calls `make test`.
 
 ## 5. Files
