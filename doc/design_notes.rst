@@ -386,7 +386,10 @@ timestep too small" for some versions of the new DAC and not for others,
 and changing only the power-up step from 20 ns to 10 ns or 5 ns flipped the
 result. The devices bench now powers up as the clocked benches do (UP and DN
 high, latch at code 0, shifters free) and converged at every corner run.
-The cause was not found, so this convergence should be taken as fragile.
+With the cascoded beta multiplier of 2.25 it stopped again at ff_cold, at
+the cascode node n1 with a 20 ns or 10 ns power-up step, and ran through
+with 5 ns, which the bench now uses (devices, ff_cold). The cause was not
+found, so this convergence should be taken as fragile.
 
 2.24 Gate lines released on a slow supply ramp
 ----------------------------------------------
