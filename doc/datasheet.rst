@@ -499,6 +499,7 @@ The following are not met, and signoff/pending lists each with its reason.
 - At ff_cold and at ff, 105 C, 3.6 V switching kicks some clock-generator
   nodes and phase lines more than 0.1 V past the rails
   (doc/device_voltages.rst).
-- CI takes longer than its aim of 30 minutes and 200 CPU minutes (53.6
-  minutes and 379.4 CPU minutes on 8 cores in the CI run of commit
-  7b0a51d).
+- CI takes longer than its aim of 30 minutes and 200 CPU minutes (41.3
+  minutes and 291.1 CPU minutes on 8 cores in the CI run of commit
+  4331dee, 53.6 and 379.4 in that of commit 7b0a51d, with the same
+  figures).

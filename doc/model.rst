@@ -124,8 +124,8 @@ parameters of the CI run of commit 008f3a4, the same record gave 97.67 dB.
 The bench took 5.3 to 6.2 CPU minutes a corner in that run, of which the
 transistor step took about 200 s, the two .noise states about 75 s, the
 clocked HOLD run 35 to 45 s and the SNR record in Icarus about 25 s, and
-7.2 CPU minutes a corner on average and 7.5 at most in the CI run of commit
-7b0a51d.
+5.3 CPU minutes a corner on average and 5.6 at most in the CI run of commit
+4331dee.
 
 5. Planted fault
 ================

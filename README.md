@@ -144,7 +144,7 @@ A fresh machine needs two commands: `make sim` runs the main job and
 | `make slow-ramp` | runs the slow-ramp bench (bias and DAC, supply ramps of 1 ms and 10 ms) at the five corners and the three crossings, outside CI (doc/crossings.rst) |
 | `make noise-table` | runs the noise bench at the five corners and the three crossings and writes doc/noise_contributors.rst, the largest contributors at tt and at the worst of them, outside CI |
 
-A whole `make test` took 53.6 minutes of wall time and 379.4 CPU minutes on 8 cores in the CI run of commit 7b0a51d (bench minutes from benches/run_times.py on that run's folders: offset 88.4 in 24 runs, stepmatch 76.6, pattern 53.7, startup 35.1, function 30.5, model 28.6), over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
+A whole `make test` took 41.3 minutes of wall time and 291.1 CPU minutes on 8 cores in the CI run of commit 4331dee, which printed the same figures as that of commit 7b0a51d (53.6 and 379.4 minutes), with bench minutes from benches/run_times.py on its folders of offset 69.4 in 24 runs, stepmatch 59.6, pattern 39.1, startup 27.5, function 22.8 and model 21.2, over the 30-minute aim and the 200-minute budget (signoff/pending, ci_time).
 `.ci/run` installs the packages, checks for the tools and the klayout module, and calls `make test`.
 
 ## 5. Files
