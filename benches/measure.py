@@ -627,21 +627,17 @@ def parse_netlist(path):
     return cells, stack[0][2]
 
 
-def chopped_devices(path):
-    """Paths and cells of the MOS devices between the choppers in a deck.
+def leaf_instances(path):
+    """Subcircuits, core instances and every instance below them in a deck.
 
-    A device of the core is chopped if its gate is on a chopped input node
-    (GATEA, GATEB), or its drain or source is on one of those or on a folding
-    node between the choppers (FOLDA, FOLDB). That takes in the input pair,
-    the top sources, both choppers and every finger and dummy on those nets,
-    whatever the devices are called. Net pieces of an RC extraction (NET__2)
-    count as their net.
+    Each leaf instance (one whose cell the deck does not define) is given as
+    its path, its cell, its nets and whether it lies inside the core. Nets
+    inside the core keep the core's own names, nets elsewhere are resolved to
+    the outermost name. Net pieces of an RC extraction (NET__2) count as
+    their net.
     """
     cells, top = parse_netlist(path)
-    if CORE_CELL not in cells:
-        raise MeasureError(f"{path}: no subcircuit {CORE_CELL}")
     found = []
-    touched = set()
     cores = []
 
     def walk(instances, resolve, prefix, in_core):
@@ -659,19 +655,41 @@ def chopped_devices(path):
                     outer = dict(zip(ports, (resolve(node) for node in nodes)))
                     walk(children, lambda net, outer=outer, where=where: outer.get(net, f"{where}.{net}"),
                          where, in_core)
-            elif in_core and MOS_CELL.match(cell):
-                if len(nodes) < 4:
-                    raise MeasureError(f"{path}: device {where} has {len(nodes)} nodes")
-                drain, gate, source = (re.sub(r"__\d+$", "", resolve(node)) for node in nodes[:3])
-                gates = {gate} & CHOPPED_GATES
-                channels = {drain, source} & CHOPPED_CHANNELS
-                if gates or channels:
-                    found.append((where, cell))
-                    touched.update(gates, channels)
+            else:
+                nets = [re.sub(r"__\d+$", "", resolve(node)) for node in nodes]
+                found.append((where, cell, nets, in_core))
 
     walk(top, lambda net: net, "", False)
+    return cells, cores, found
+
+
+def chopped_devices(path):
+    """Paths and cells of the MOS devices between the choppers in a deck.
+
+    A device of the core is chopped if its gate is on a chopped input node
+    (GATEA, GATEB), or its drain or source is on one of those or on a folding
+    node between the choppers (FOLDA, FOLDB). That takes in the input pair,
+    the top sources, both choppers and every finger and dummy on those nets,
+    whatever the devices are called.
+    """
+    cells, cores, instances = leaf_instances(path)
+    if CORE_CELL not in cells:
+        raise MeasureError(f"{path}: no subcircuit {CORE_CELL}")
     if not cores:
         raise MeasureError(f"{path}: no instance of {CORE_CELL}")
+    found = []
+    touched = set()
+    for where, cell, nets, in_core in instances:
+        if not (in_core and MOS_CELL.match(cell)):
+            continue
+        if len(nets) < 4:
+            raise MeasureError(f"{path}: device {where} has {len(nets)} nodes")
+        drain, gate, source = nets[:3]
+        gates = {gate} & CHOPPED_GATES
+        channels = {drain, source} & CHOPPED_CHANNELS
+        if gates or channels:
+            found.append((where, cell))
+            touched.update(gates, channels)
     missing = CHOPPED_CHANNELS - touched
     if missing:
         raise MeasureError(f"{path}: no device touches {', '.join(sorted(missing))}")

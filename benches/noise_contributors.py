@@ -36,26 +36,10 @@ class ContributorError(Exception):
 # ------------------------------------------------------------------------------
 
 def leaf_devices(path):
-    """Every MOS and resistor instance of a deck: path to (cell, drain, gate, source)."""
-    cells, top = measure.parse_netlist(path)
-    found = {}
-
-    def walk(instances, resolve, prefix):
-        for name, nodes, cell in instances:
-            where = f"{prefix}.{name}" if prefix else name
-            if cell in cells:
-                ports, children = cells[cell]
-                if len(ports) != len(nodes):
-                    raise ContributorError(f"{path}: {where} has {len(nodes)} nodes for the "
-                                           f"{len(ports)} ports of {cell}")
-                outer = dict(zip(ports, (resolve(node) for node in nodes)))
-                walk(children, lambda net, outer=outer, where=where: outer.get(net, f"{where}.{net}"),
-                     where)
-            elif measure.MOS_CELL.match(cell) or RESISTOR_CELL.search(cell):
-                nets = [re.sub(r"__\d+$", "", resolve(node)) for node in nodes]
-                found[where] = (cell, nets)
-
-    walk(top, lambda net: net, "")
+    """Every MOS and resistor instance of a deck: path to (cell, nets)."""
+    _, _, instances = measure.leaf_instances(path)
+    found = {where: (cell, nets) for where, cell, nets, _ in instances
+             if measure.MOS_CELL.match(cell) or RESISTOR_CELL.search(cell)}
     if not found:
         raise ContributorError(f"{path}: no device")
     return found

@@ -57,8 +57,8 @@ def test_table_names_extracted_devices_by_nets(tmp_path):
     write_noise_run(tmp_path)
     _, text = noise_contributors.table("tt", str(tmp_path), 3)
     lines = text.splitlines()
-    assert "x6 (d tail, g vbn, s ground)" in lines[6]
-    assert "x18 (outp to cmsense)" in lines[7]
+    assert "x6 (d tail, g vbn, s vss)" in lines[6]
+    assert "x18 (sensep to cmsense)" in lines[7]
     assert len([line for line in lines if line.startswith("core")]) == 3
 
 
