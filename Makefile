@@ -18,7 +18,7 @@ JOBS             ?= $(shell nproc)
 .PHONY: sim model bench logic flow flow-plot test measure-tests signoff times pending crossings devices noise-table layout layout-plot clean
 
 # function bench at one corner, step and supply power
-sim: | build
+sim: layout | build
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER) | tee build/sim.log
 	@grep -E 'step_v|power_mw' build/sim.log
 
