@@ -25,7 +25,8 @@ RSEL  sel_src   chop_sel 500
 *------------------------------------------------------------------------------
 * Block and loads
 *------------------------------------------------------------------------------
-X1    vdd 0 vdig clk chop_en chop_sel ph1 ph1b ph2 ph2b hold holdb blechop_clkgen
+* BIAS_RDY is tied high: the bias is ready before the first clock.
+X1    vdd 0 vdig clk chop_en chop_sel vdd ph1 ph1b ph2 ph2b hold holdb blechop_clkgen
 
 * chopper switch gates
 CL1   ph1   0  150f

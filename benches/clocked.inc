@@ -34,17 +34,9 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-* The function, pattern and offset benches hold UP and DN high through the
-* power-up, which is code 0, and the latch starts holding both. In the
-* stepmatch bench the controller holds both low in reset instead, also code 0;
-* that bench runs without mismatch, and it powered up at every corner. The
-* level shifters start at 0 V, which is their state with the input high, so a
-* latch that opens during the power-up loads both codes again. A start with
-* both inputs low let one tt mismatch seed power up at code +1, and a start
-* that also set the shifters stopped another seed's power-up (design notes
-* 4.16 and 4.19). The first HOLD pulse loads the bench's own code through the
-* latch's path. 2.7 V stands for the high level at every corner.
-.ic v(xip.xopen.xdac.up_q)=2.7 v(xip.xopen.xdac.up_qb)=0 v(xip.xopen.xdac.dn_q)=2.7 v(xip.xopen.xdac.dn_qb)=0
+* No node is set. The clock generator holds HOLD high until BIAS_RDY, so the
+* DAC latch loads the code on UP and DN through the power-up, and chopping
+* stays off, so the chop state follows CHOP_SEL.
 
 * probes for the measurement, not connected to the circuit
 BVOUT   vout    0  V=v(outp)-v(outn)

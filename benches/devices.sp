@@ -54,13 +54,8 @@ CLP     outp    half  10p
 RLN     outn    half  10k
 CLN     outn    half  10p
 
-* The power-up transient (optran) starts the latch at code 0 and the level
-* shifters at 0 V, their state with the input high, as benches/clocked.inc
-* does. A start at code +1 with the shifters set stopped at ff_cold (timestep
-* too small). 2.7 V stands for the high level at every corner. The power-up
-* steps 5 ns, because with 20 ns and 10 ns it stopped at ff_cold at the beta
-* multiplier's cascode node.
-.ic v(xip.xopen.xdac.up_q)=2.7 v(xip.xopen.xdac.up_qb)=0 v(xip.xopen.xdac.dn_q)=2.7 v(xip.xopen.xdac.dn_qb)=0
+* The power-up steps 5 ns, because with 20 ns and 10 ns it stopped at ff_cold
+* at the beta multiplier's cascode node.
 
 .tran 0.1n {first+14*period}
 .option method=gear reltol=1e-3 rshunt=1e10

@@ -31,17 +31,9 @@ XOPEN   vdd 0 vdig clk chop_en chop_sel up dn outp outn
 +       blechop_open
 
 * The operating point comes from a power-up transient at full supply with
-* CLK idle (optran in benches/static_point.inc), which starts the latch and
-* the UP level shifter at code +1. A power-up CLK pulse that loaded the code
-* through the latch, with the latch starting at code 0, and a supply through
-* 1 Ohm into 0.5 uF, stopped the power-up transient with NaN at one corner or
-* another (design notes 4.13). 2.7 V stands for the high level at every
-* corner.
-.ic v(xopen.xdac.up_q)=2.7 v(xopen.xdac.up_qb)=0 v(xopen.xdac.dn_q)=0 v(xopen.xdac.dn_qb)=2.7
-.ic v(xopen.xdac.up_a)=0 v(xopen.xdac.up_b)=2.7 v(xopen.xdac.up_d)=2.7
-.ic v(xopen.xdac.dn_a)=2.7 v(xopen.xdac.dn_b)=0 v(xopen.xdac.dn_d)=0
-.ic v(xopen.xclk.ck1)=0 v(xopen.xclk.ckb1)=2.7 v(xopen.xclk.hold_nor)=0
-.ic v(xopen.xclk.hold_pre)=2.7 v(xopen.xclk.hold_pass)=0 v(xopen.hold)=0 v(xopen.holdb)=2.7
+* CLK idle (optran in benches/static_point.inc). HOLD is held high until
+* BIAS_RDY, so the DAC latch loads code +1 from UP and DN and holds it when
+* HOLD falls. No node is set.
 
 * core outputs joined through the common-mode probe, idle except in cmloop
 VCMP    outp    coutp   dc 0 ac 0

@@ -39,7 +39,8 @@ RSEL   sel_src   chop_sel  500
 *------------------------------------------------------------------------------
 * Block
 *------------------------------------------------------------------------------
-X1     vdd 0 vdig clk chop_en chop_sel ph1 ph1b ph2 ph2b hold holdb blechop_clkgen
+* BIAS_RDY is tied high: the bias is ready before the first clock.
+X1     vdd 0 vdig clk chop_en chop_sel vdd ph1 ph1b ph2 ph2b hold holdb blechop_clkgen
 
 *------------------------------------------------------------------------------
 * Chopper switch gates of blechop_core

@@ -32,7 +32,7 @@ XOPEN   VDD VSS VDIG CLK CHOP_EN CHOP_SEL UP DN OUTP OUTN
 XBIAS   VDD VSS IB_DAC IB_CORE VCM VDUMP BIAS_RDY
 +       blechop_bias
 
-XCLK    VDD VSS VDIG CLK CHOP_EN CHOP_SEL PH1 PH1B PH2 PH2B HOLD HOLDB
+XCLK    VDD VSS VDIG CLK CHOP_EN CHOP_SEL BIAS_RDY PH1 PH1B PH2 PH2B HOLD HOLDB
 +       blechop_clkgen
 
 XDAC    VDD_DAC VSS VDIG UP DN HOLD HOLDB IB_DAC_IN VDUMP BIAS_RDY SUMP SUMN

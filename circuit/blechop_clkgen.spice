@@ -3,7 +3,7 @@
 * Chopper phases and DAC hold pulse from CLK
 *==============================================================================
 
-.subckt blechop_clkgen VDD VSS VDIG CLK CHOP_EN CHOP_SEL PH1 PH1B PH2 PH2B HOLD HOLDB
+.subckt blechop_clkgen VDD VSS VDIG CLK CHOP_EN CHOP_SEL BIAS_RDY PH1 PH1B PH2 PH2B HOLD HOLDB
 
 *------------------------------------------------------------------------------
 * Level shifters
@@ -54,9 +54,17 @@ XMB4P  ckb2      ck2       VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
 XMB5N  ck3       ckb2      VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMB5P  ck3       ckb2      VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
 
-* en, enb
+* ready complement
+XMR1N  rdyb      BIAS_RDY  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMR1P  rdyb      BIAS_RDY  VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
+
+* en = not(en_lsb or rdyb), enb
+* Chopping stays off until BIAS_RDY, so the chop state follows CHOP_SEL
+* through both open latches from the first instant of a power-up.
 XMB6N  en        en_lsb    VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMB6P  en        en_lsb    VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
+XMB9N  en        rdyb      VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMB6P  stack_e   en_lsb    VDD  VDD  sg13_hv_pmos w=3u   l=0.45u ng=1
+XMB9P  en        rdyb      stack_e VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMB7N  enb       en        VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMB7P  enb       en        VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
 
@@ -189,11 +197,16 @@ XMH2P  hold_det  hold_ramp VDD  VDD  sg13_hv_pmos w=2u   l=0.45u ng=1
 XMH3N  hold_end  hold_det  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMH3P  hold_end  hold_det  VDD  VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
 
-* hold_nor = not(ckb1 or hold_end), high while HOLD is asserted
-XMH4N  hold_nor  ckb1      VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMH5N  hold_nor  hold_end  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+* hold_nor = not((ckb1 or hold_end) and BIAS_RDY), high while HOLD is asserted
+* HOLD stays asserted until BIAS_RDY, so the DAC dumps its cells and its code
+* latch stays open to UP and DN through the power-up. It holds the code that
+* was presented when BIAS_RDY rose.
+XMH4N  hold_nor  ckb1      mid_h VSS  sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMH5N  hold_nor  hold_end  mid_h VSS  sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMH6N  mid_h     BIAS_RDY  VSS  VSS  sg13_hv_nmos w=1.2u l=0.45u ng=1
 XMH4P  stack_h   ckb1      VDD  VDD  sg13_hv_pmos w=3u   l=0.45u ng=1
 XMH5P  hold_nor  hold_end  stack_h VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMH6P  hold_nor  BIAS_RDY  VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
 
 *------------------------------------------------------------------------------
 * Output drivers

@@ -24,7 +24,7 @@ RUP     up_s    up       500
 RDN     dn_s    dn       500
 
 XBIAS   vdd 0 ib_dac ib_core vcm vdump bias_rdy  blechop_bias
-XCLK    vdd 0 vdig clk chop_en chop_sel ph1 ph1b ph2 ph2b hold holdb  blechop_clkgen
+XCLK    vdd 0 vdig clk chop_en chop_sel bias_rdy ph1 ph1b ph2 ph2b hold holdb  blechop_clkgen
 XDAC    vdd 0 vdig up dn hold holdb ib_dac vdump bias_rdy sump sumn  blechop_dac
 
 * core reference stand-in and chopper switch gates
@@ -45,16 +45,8 @@ CWSUMN  sumn    0  30f
 CWRDY   bias_rdy 0 20f
 CWCLK   clk     0  50f
 
-* The power-up transient starts the latch and level shifters at code +1,
-* which the static window before the first edge reads, and the clock
-* generator in its idle state, as benches/frame.inc does. With the latch
-* alone set, the power-up stopped at ff_cold ("timestep too small"). 2.7 V
-* stands for the high level at every corner.
-.ic v(xdac.up_q)=2.7 v(xdac.up_qb)=0 v(xdac.dn_q)=0 v(xdac.dn_qb)=2.7
-.ic v(xdac.up_a)=0 v(xdac.up_b)=2.7 v(xdac.up_d)=2.7
-.ic v(xdac.dn_a)=2.7 v(xdac.dn_b)=0 v(xdac.dn_d)=0
-.ic v(xclk.ck1)=0 v(xclk.ckb1)=2.7 v(xclk.hold_nor)=0
-.ic v(xclk.hold_pre)=2.7 v(xclk.hold_pass)=0 v(hold)=0 v(holdb)=2.7
+* HOLD is held high until BIAS_RDY, so the latch loads code +1 through the
+* power-up, which the static window before the first edge reads.
 
 .tran 0.2n {first+6*period+45n} 0 1n
 .control
