@@ -285,7 +285,7 @@ def static_points(run):
 FUNCTION_CLOCKS = 16
 OFFSET_CLOCKS = 16
 OFFSET_DRIFT = 5e-6      # greatest difference of the window's two halves, V
-PATTERN_CLOCKS = 32
+PATTERN_CLOCKS = 64
 STEPMATCH_CLOCKS = 8
 STEPMATCH_SEGMENTS = 8   # 0 +1 0 -1, chopping off then on
 PERIOD = 156.25e-9

@@ -1,14 +1,12 @@
 blechop pattern bench: +1,+1,0,0 against +1,0,+1,0
 *------------------------------------------------------------------------------
-* pattern.sp   code-history independence over 32 clocks
+* pattern.sp   code-history independence over 64 clocks
 *------------------------------------------------------------------------------
 
 .include benches/clocked.inc
 
 .param settle_clocks = 36
-* 32 clocks in place of 64 moved the ff_cold error from 0.01787 % to
-* 0.01798 % over one run, and the bench took 15.8 minutes against 20.4
-.param window_clocks = 32
+.param window_clocks = 64
 .param high_clocks   = 2
 .param cycle_clocks  = 4
 
