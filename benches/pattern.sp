@@ -6,6 +6,7 @@ blechop pattern bench: +1,+1,0,0 against +1,0,+1,0
 .include benches/clocked.inc
 
 .param settle_clocks = 36
+* 20 clocks of settling moved the tt error from 0.0182 % to 0.0280 %
 .param window_clocks = 64
 .param high_clocks   = 2
 .param cycle_clocks  = 4
