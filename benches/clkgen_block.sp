@@ -4,7 +4,7 @@ clkgen_block: blechop_clkgen phases, hold pulse, supply current and static state
 * Clock generator timing, current and static phases
 *==============================================================================
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 * The plain first Newton step from zero ran into NaN, so start with gmin stepping.
 .option noopiter
 

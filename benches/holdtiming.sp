@@ -9,7 +9,7 @@ holdtiming: blechop_clkgen hold width per chop direction, gap and edge placement
 .param rwire  = 1
 .param lwire  = 2n
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 * The plain first Newton step from zero ran into NaN, so start with gmin stepping.
 .option noopiter
 
