@@ -11,6 +11,19 @@
 // the ideal waveform delayed by T_EXCESS, plus offset, chop ripple and noise,
 // each of the last three constant over a clock.
 //
+// Each switch of the DAC current also kicks the output the wrong way before
+// the amplifier answers, because the current passes through the feedback
+// capacitance into the load. A switch at time 0 adds
+// -V_KICK * code * (x/T_KICK) * exp(1 - x/T_KICK) at time x, which peaks at
+// V_KICK per unit code T_KICK after the switch. The current stops at the
+// rising edge and starts as HOLD falls, and the kick is not delayed by
+// T_EXCESS. V_KICK = 0 leaves it out.
+//
+// The DAC latch is transparent while HOLD is high, so a clock conducts the
+// code present on UP and DN as HOLD falls, T_HOLD after its rising edge. A
+// code driven a few ns after an edge therefore belongs to the clock that this
+// edge starts.
+//
 // clock_mean is the exact time average of vout over the clock that ended at
 // the last rising edge of clk, mean_code and mean_chop (+1 or -1, 0 with
 // chopping off) are that clock's code and ripple sign, and mean_count counts
@@ -26,6 +39,8 @@ module blechop_model #(
     parameter real    V_OFFSET  = 0.0,      // residual differential offset (V)
     parameter real    V_RIPPLE  = 0.0,      // chop ripple, peak, alternating each clock with chopping on (V)
     parameter real    V_NOISE   = 0.0,      // white output noise, in-band rms 20 Hz to 20 kHz (V)
+    parameter real    V_KICK    = 0.0,      // wrong-way kick, peak per unit code at each current switch (V)
+    parameter real    T_KICK    = 20e-9,    // time from the switch to the kick's peak (s)
     parameter integer SEED      = 1
 ) (
     input  logic clk, up, dn, chop_en,
@@ -38,12 +53,16 @@ module blechop_model #(
     localparam real PERIOD    = 156.25e-9;             // for the first clock's noise
     localparam real REFRESH   = 20.0;                  // ns
     localparam real PI        = 3.14159265358979323846;
+    localparam real E         = 2.71828182845904523536;
 
     // the clock now running: edge time, start state, target, extras
     real    edge_now,  start_now,  target_now;
     // the clock before it
     real    edge_last, start_last, target_last, period_last;
     real    extra_now;
+    // kick (p + q*x)*exp(-x/T_KICK), x from the edge and from the end of the hold
+    real    kick_p_edge, kick_q_edge, kick_p_latch, kick_q_latch;
+    logic   latched;
     integer code_now, chop_now;
     integer clocks;
     integer seed;
@@ -84,6 +103,32 @@ module blechop_model #(
         return 0.0;
     endfunction
 
+    function automatic real kick_at(input real p, input real q, input real x);
+        return (p + q * x) * $exp(-x / T_KICK);
+    endfunction
+
+    // integral of kick_at from 0 to x
+    function automatic real kick_integral(input real p, input real q, input real x);
+        real decay;
+        decay = $exp(-x / T_KICK);
+        return p * T_KICK * (1.0 - decay) + q * T_KICK * (T_KICK * (1.0 - decay) - x * decay);
+    endfunction
+
+    // kick at time t of the clock now running
+    function automatic real kick_value(input real t);
+        if (V_KICK == 0.0 || clocks == 0)
+            return 0.0;
+        if (latched)
+            return kick_at(kick_p_latch, kick_q_latch, t - edge_now - T_HOLD);
+        return kick_at(kick_p_edge, kick_q_edge, t - edge_now);
+    endfunction
+
+    // integral of the kick over the clock now running, which lasts period
+    function automatic real kick_area(input real period);
+        return kick_integral(kick_p_edge, kick_q_edge, T_HOLD)
+             + kick_integral(kick_p_latch, kick_q_latch, period - T_HOLD);
+    endfunction
+
     //--------------------------------------------------------------------------
     // Per-clock extras
     //--------------------------------------------------------------------------
@@ -108,8 +153,8 @@ module blechop_model #(
     //--------------------------------------------------------------------------
 
     initial begin
-        if (T_EXCESS < 0.0 || T_HOLD < 0.0 || TAU <= 0.0)
-            $fatal(1, "blechop_model: T_EXCESS and T_HOLD must not be negative, R_FB*C_FB must be positive");
+        if (T_EXCESS < 0.0 || T_HOLD <= 0.0 || TAU <= 0.0 || T_KICK <= 0.0)
+            $fatal(1, "blechop_model: T_EXCESS must not be negative, T_HOLD, T_KICK and R_FB*C_FB must be positive");
         seed        = SEED;
         clocks      = 0;
         mean_count  = 0;
@@ -127,6 +172,11 @@ module blechop_model #(
         start_last  = 0.0;
         target_last = 0.0;
         period_last = PERIOD;
+        kick_p_edge  = 0.0;
+        kick_q_edge  = 0.0;
+        kick_p_latch = 0.0;
+        kick_q_latch = 0.0;
+        latched      = 1'b0;
         vout        = V_OFFSET;
     end
 
@@ -143,7 +193,7 @@ module blechop_model #(
             if (clocks > 1)
                 area = area + clock_area(start_last, target_last, period_last)
                             - clock_area(start_last, target_last, period_last - T_EXCESS);
-            clock_mean  = area / period + extra_now;
+            clock_mean  = (area + kick_area(period)) / period + extra_now;
             mean_code   = code_now;
             mean_chop   = chop_now;
             mean_count  = mean_count + 1;
@@ -155,10 +205,20 @@ module blechop_model #(
             start_now   = clock_value(start_last, target_last, period);
         end
 
-        // new code, conducting from the end of the hold
+        // the current of the clock that ended stops
+        kick_p_edge = 0.0;
+        kick_q_edge = 0.0;
+        if (clocks > 0) begin
+            kick_p_edge = kick_at(kick_p_latch, kick_q_latch, period_last - T_HOLD);
+            kick_q_edge = kick_q_latch * $exp(-(period_last - T_HOLD) / T_KICK);
+        end
+        kick_q_edge = kick_q_edge + V_KICK * code_now * E / T_KICK;
+        latched     = 1'b0;
+
+        // the code is latched as HOLD falls
         edge_now   = now;
-        code_now   = code_of(up, dn);
-        target_now = V_FULL * code_now;
+        code_now   = 0;
+        target_now = 0.0;
         clocks     = clocks + 1;
 
         chop_now = 0;
@@ -169,9 +229,20 @@ module blechop_model #(
         ripple    = V_RIPPLE * chop_now;
         sigma     = V_NOISE * $sqrt(1.0 / (period_last * 2.0 * BAND));
         extra_now = V_OFFSET + ripple + sigma * gaussian();
-        vout      = delayed_value(now) + extra_now;
+        vout      = delayed_value(now) + kick_value(now) + extra_now;
     end
 
-    always #(REFRESH) vout = delayed_value($realtime * 1e-9) + extra_now;
+    // Nothing reads target_now before the hold ends, since the delayed
+    // waveform reaches this clock's conduction only after T_HOLD.
+    always @(posedge clk) begin : code_latch
+        #(T_HOLD * 1e9);
+        code_now   = code_of(up, dn);
+        target_now = V_FULL * code_now;
+        kick_p_latch = kick_at(kick_p_edge, kick_q_edge, T_HOLD);
+        kick_q_latch = kick_q_edge * $exp(-T_HOLD / T_KICK) - V_KICK * code_now * E / T_KICK;
+        latched      = 1'b1;
+    end
+
+    always #(REFRESH) vout = delayed_value($realtime * 1e-9) + kick_value($realtime * 1e-9) + extra_now;
 
 endmodule

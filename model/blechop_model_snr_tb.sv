@@ -17,6 +17,8 @@ module blechop_model_snr_tb #(
     parameter real    V_OFFSET  = 0.0,
     parameter real    V_RIPPLE  = 0.0,
     parameter real    V_NOISE   = 0.0,
+    parameter real    V_KICK    = 0.0,
+    parameter real    T_KICK    = 20e-9,
     parameter integer SEED      = 1,
     parameter integer RECORD    = 524288,
     parameter integer SETTLE    = 1024,
@@ -39,7 +41,7 @@ module blechop_model_snr_tb #(
     blechop_model #(
         .I_UNIT(I_UNIT), .R_FB(R_FB), .C_FB(C_FB), .T_HOLD(T_HOLD),
         .T_EXCESS(T_EXCESS), .V_OFFSET(V_OFFSET), .V_RIPPLE(V_RIPPLE),
-        .V_NOISE(V_NOISE), .SEED(SEED)
+        .V_NOISE(V_NOISE), .V_KICK(V_KICK), .T_KICK(T_KICK), .SEED(SEED)
     ) model (
         .clk(clk), .up(up), .dn(dn), .chop_en(chop_en), .vout(vout)
     );

@@ -33,13 +33,15 @@ MODEL = os.path.join(ROOT, "model")
 # Drive and windows
 # ------------------------------------------------------------------------------
 
-ZERO_CLOCKS = 16          # code 0, then PLUS_CLOCKS of +1 (model_step.sp)
+ZERO_CLOCKS = 16          # code 0, then PLUS_CLOCKS of +1, then the segment (model_step.sp)
 PLUS_CLOCKS = 32
+SEGMENT = os.path.join(DECKS, "model_segment.txt")
 OFFSET_CLOCKS = 8         # last clocks of code 0
 STEP_CLOCKS = 16          # last clocks of +1
-FIT_FIRST = ZERO_CLOCKS - OFFSET_CLOCKS
+SEGMENT_FIRST = ZERO_CLOCKS + PLUS_CLOCKS
 EXCESS_STEP = 1e-9        # delay grid of the fit, from 0
 EXCESS_COPIES = 61
+CODE_SAMPLE = 10e-9       # after each edge, inside HOLD, for the drive check
 
 # ------------------------------------------------------------------------------
 # SNR record
@@ -108,7 +110,7 @@ def spice(folder, name, header, netlist):
     return folder
 
 
-def icarus(folder, top, sources, parameters, output):
+def icarus(folder, top, sources, parameters, output, plusargs=()):
     """Compiles and runs an Icarus testbench with the given top-level parameters."""
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, f"{top}.vvp")
@@ -116,7 +118,7 @@ def icarus(folder, top, sources, parameters, output):
     command += [f"-P{top}.{key}={value:.15e}" if isinstance(value, float) else f"-P{top}.{key}={value:d}"
                 for key, value in parameters.items()]
     command += [os.path.join(MODEL, source) for source in sources]
-    for step in (command, ["vvp", "-n", image, f"+out={output}"]):
+    for step in (command, ["vvp", "-n", image, f"+out={output}", *plusargs]):
         done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
         if done.returncode != 0 or re.search(r"(?i)\b(error|fatal)\b", done.stdout + done.stderr):
             raise MeasureError(f"{top}: {os.path.basename(step[0])} failed: "
@@ -201,16 +203,64 @@ def clock_means(time, signal, edges):
                      for start, stop in zip(edges[:-1], edges[1:])])
 
 
-def transistor_means(path):
-    """Clock means of the transistor step, after checking the bias lines."""
+def read_codes(path):
+    """Codes of a segment file, one a line, # for comments."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}")
+    codes = []
+    for line in lines:
+        if not line or line.startswith("#"):
+            continue
+        if line not in ("-1", "0", "1"):
+            raise MeasureError(f"{path}: not a code: {line!r}")
+        codes.append(int(line))
+    if not codes:
+        raise MeasureError(f"{path}: no code")
+    return codes
+
+
+def drive_codes(segment):
+    """Code of every clock of the step run: 0, then +1, then the segment."""
+    return np.array([0] * ZERO_CLOCKS + [1] * PLUS_CLOCKS + list(segment))
+
+
+def driven_codes(time, up, dn, edges, level, sample=CODE_SAMPLE):
+    """Code on UP and DN of each clock, sample after its rising edge."""
+    moments = edges[:-1] + sample
+    high_up = np.interp(moments, time, up) > level
+    high_dn = np.interp(moments, time, dn) > level
+    return np.where(high_up & ~high_dn, 1, np.where(high_dn & ~high_up, -1, 0))
+
+
+def check_drive(driven, expected, name):
+    """The codes that the run drove against the ones that the model is given."""
+    if len(driven) != len(expected):
+        raise MeasureError(f"{name}: {len(driven)} clocks driven, {len(expected)} are due")
+    wrong = np.nonzero(np.asarray(driven) != np.asarray(expected))[0]
+    if len(wrong):
+        clock = int(wrong[0])
+        raise MeasureError(f"{name}: clock {clock} drives code {int(driven[clock])}, "
+                           f"the model takes {int(expected[clock])} ({len(wrong)} clocks differ)")
+
+
+def transistor_run(path, expected):
+    """Time, output, edges and clock means of the transistor run, after checking
+    the bias lines and the code of every clock."""
     vectors = measure.read_raw(path)
     time = np.real(measure.vector(vectors, "time", path))
     edges = measure.clock_edges(time, np.real(measure.vector(vectors, "clk", path)))
-    if len(edges) != ZERO_CLOCKS + PLUS_CLOCKS + 1:
-        raise MeasureError(f"{path}: {len(edges)} rising clock edges, "
-                           f"{ZERO_CLOCKS + PLUS_CLOCKS + 1} are due")
+    if len(edges) != len(expected) + 1:
+        raise MeasureError(f"{path}: {len(edges)} rising clock edges, {len(expected) + 1} are due")
     measure.bias_released(vectors, time, edges, path)
-    return clock_means(time, np.real(measure.vector(vectors, "vout", path)), edges)
+    up = np.real(measure.vector(vectors, "up", path))
+    dn = np.real(measure.vector(vectors, "dn", path))
+    level = 0.5 * (np.min(up) + np.max(up))
+    check_drive(driven_codes(time, up, dn, edges, level), expected, path)
+    vout = np.real(measure.vector(vectors, "vout", path))
+    return time, vout, edges, clock_means(time, vout, edges)
 
 
 def noise_floor(folder):
@@ -227,13 +277,16 @@ def noise_floor(folder):
 # Model outputs
 # ------------------------------------------------------------------------------
 
-def read_step(path, copies):
-    """Clock means of the step testbench: array [copy, clock], codes and ripple signs."""
+def read_step(path, copies, expected=None):
+    """Clock means of the step testbench: array [copy, clock] and ripple signs.
+    The codes that the model took must be the expected ones, by default the
+    step alone."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}")
-    clocks = ZERO_CLOCKS + PLUS_CLOCKS
+    expected = drive_codes([]) if expected is None else np.asarray(expected)
+    clocks = len(expected)
     if table.shape != (clocks * copies, 5):
         raise MeasureError(f"{path}: {table.shape[0]} lines of {table.shape[1]} fields, "
                            f"{clocks * copies} of 5 are due")
@@ -246,27 +299,34 @@ def read_step(path, copies):
         signs[int(clock)] = sign
     if not np.all(np.isfinite(means)):
         raise MeasureError(f"{path}: a clock is missing")
-    expected = np.where(np.arange(clocks) < ZERO_CLOCKS, 0, 1)
     if np.any(codes != expected):
-        raise MeasureError(f"{path}: the codes are not {ZERO_CLOCKS} of 0 and {PLUS_CLOCKS} of +1")
+        clock = int(np.nonzero(codes != expected)[0][0])
+        raise MeasureError(f"{path}: the model took code {int(codes[clock])} in clock {clock}, "
+                           f"{int(expected[clock])} was driven")
     return means, signs
+
+
+ZERO_WINDOW = slice(ZERO_CLOCKS - OFFSET_CLOCKS, ZERO_CLOCKS)
+PLUS_WINDOW = slice(ZERO_CLOCKS + PLUS_CLOCKS - STEP_CLOCKS, ZERO_CLOCKS + PLUS_CLOCKS)
 
 
 def step_of(means):
     """Mean of the last +1 clocks against the last code-0 clocks."""
-    zero = np.mean(means[ZERO_CLOCKS - OFFSET_CLOCKS:ZERO_CLOCKS])
-    plus = np.mean(means[-STEP_CLOCKS:])
-    return plus - zero
+    if len(means) < ZERO_CLOCKS + PLUS_CLOCKS:
+        raise MeasureError(f"{len(means)} clock means, the step needs {ZERO_CLOCKS + PLUS_CLOCKS}")
+    return np.mean(means[PLUS_WINDOW]) - np.mean(means[ZERO_WINDOW])
 
 
-def fit_excess(transistor, models, signs, step=EXCESS_STEP):
+def fit_excess(transistor, models, signs, first=SEGMENT_FIRST, step=EXCESS_STEP):
     """Delay of the model copy (copy i has i*step) that best matches the
-    transistor clock means from FIT_FIRST on, gain, level and ripple free.
+    transistor clock means from clock first on, gain, level and ripple free.
     The least residual is refined by a parabola through its neighbours."""
-    clocks = slice(FIT_FIRST, len(transistor))
+    clocks = slice(first, len(transistor))
+    if len(transistor) - first < 8:
+        raise MeasureError(f"delay fit over {len(transistor) - first} clocks")
     residuals = []
     for model in models:
-        basis = np.column_stack((model[clocks], np.ones(len(transistor) - FIT_FIRST), signs[clocks]))
+        basis = np.column_stack((model[clocks], np.ones(len(transistor) - first), signs[clocks]))
         _, error, rank, _ = np.linalg.lstsq(basis, transistor[clocks], rcond=None)
         if rank < 3:
             raise MeasureError("delay fit: model, level and ripple are not independent")
@@ -282,10 +342,94 @@ def fit_excess(transistor, models, signs, step=EXCESS_STEP):
 
 def ripple_of(transistor, model, signs, offset):
     """Alternating part of the transistor's excess over the model, settled +1 window."""
-    window = slice(len(transistor) - STEP_CLOCKS, len(transistor))
+    window = PLUS_WINDOW
     if np.any(signs[window] == 0) or abs(np.sum(signs[window])) > 0:
         raise MeasureError("the ripple window does not alternate evenly")
     return float(np.mean(signs[window] * (transistor[window] - model[window] - offset)))
+
+
+def stream_residual(transistor, model, step, first=SEGMENT_FIRST):
+    """RMS of the clock-by-clock difference from clock first on, in % of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(transistor) != len(model) or len(transistor) - first < 1:
+        raise MeasureError(f"residual of {len(transistor)} against {len(model)} clock means from clock {first}")
+    if not step > 0:
+        raise MeasureError(f"step {step:.4g} V is not positive")
+    difference = transistor[first:] - model[first:]
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("a clock mean of the segment is not finite")
+    return 100 * math.sqrt(float(np.mean(difference ** 2))) / step
+
+
+def kick(time, vout, edges, clock=ZERO_CLOCKS, reference=2):
+    """Wrong-way excursion (V) and its duration (s) of the clock that steps
+    from code 0 to +1. The output of the clock reference clocks earlier (code
+    0, same chop phase) is taken off, which leaves the response to the code
+    alone. The duration is the span around the deepest point over which that
+    response stays below zero."""
+    if clock < reference or clock + 1 >= len(edges):
+        raise MeasureError(f"no clock {clock} with {reference} clocks before it")
+    period = edges[clock + 1] - edges[clock]
+    offsets = np.linspace(0.0, period, 2001)
+    response = (np.interp(edges[clock] + offsets, time, vout)
+                - np.interp(edges[clock - reference] + offsets, time, vout))
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the output around the step is not finite")
+    deepest = int(np.argmin(response))
+    if response[deepest] >= 0:
+        return 0.0, 0.0
+    below = response < 0
+    start = deepest
+    while start > 0 and below[start - 1]:
+        start -= 1
+    stop = deepest
+    while stop < len(offsets) - 1 and below[stop + 1]:
+        stop += 1
+    if stop == len(offsets) - 1:
+        raise MeasureError("the output stays on the wrong side for the whole clock")
+
+    # crossings by linear interpolation
+    def crossing(index):
+        low, high = response[index], response[index + 1]
+        return offsets[index] + (offsets[index + 1] - offsets[index]) * low / (low - high)
+    begin = crossing(start - 1) if start > 0 else 0.0
+    end = crossing(stop)
+    return float(-response[deepest]), float(end - begin)
+
+
+def kick_shape(offsets, hold, rise):
+    """Kick of unit peak, rise after HOLD falls (model's V_KICK and T_KICK)."""
+    after = np.clip(offsets - hold, 0.0, None) / rise
+    return after * np.exp(1.0 - after)
+
+
+def fit_kick(time, vout, edges, full, tau, hold, clock=ZERO_CLOCKS, reference=2):
+    """V_KICK and T_KICK from the clock that steps from code 0 to +1: its
+    response (the output less that of the code-0 clock reference clocks
+    earlier) against the model's, full (1 - exp(-(s - hold - delay)/tau))
+    after hold plus delay, less the kick. Delay and T_KICK are searched on
+    1 ns grids (0 to 60 ns and 2 to 60 ns), V_KICK is fitted at each point."""
+    if clock < reference or clock + 1 >= len(edges):
+        raise MeasureError(f"no clock {clock} with {reference} clocks before it")
+    offsets = np.linspace(0.0, edges[clock + 1] - edges[clock], 1001)
+    response = (np.interp(edges[clock] + offsets, time, vout)
+                - np.interp(edges[clock - reference] + offsets, time, vout))
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the output around the step is not finite")
+    best = None
+    for delay in np.arange(0.0, 60.5e-9, 1e-9):
+        ramp = full * (1.0 - np.exp(-np.clip(offsets - hold - delay, 0.0, None) / tau))
+        for rise in np.arange(2e-9, 60.5e-9, 1e-9):
+            shape = kick_shape(offsets, hold, rise)
+            size = float(np.dot(ramp - response, shape) / np.dot(shape, shape))
+            error = float(np.sum((ramp - size * shape - response) ** 2))
+            if best is None or error < best[0]:
+                best = (error, size, rise)
+    _, size, rise = best
+    if not 2e-9 < rise < 60e-9:
+        raise MeasureError(f"kick fit: rise time {rise * 1e9:.3g} ns at the end of the grid")
+    return size, rise
 
 
 def snr(samples, cycles=CYCLES, clock=CLOCK, band=BAND):
@@ -329,9 +473,11 @@ def read_record(path):
 #   R_FB, C_FB          model_fb.sp     .ac of blechop_fb, resistance at 10 Hz, capacitance from the pole
 #   T_HOLD              model_hold.sp   HOLD width of blechop_clkgen driving the DAC, six clocks
 #   T_EXCESS            model_step.sp   delay that best aligns the model's clock means with the transistors'
+#                                       over the modulator segment
 #   V_OFFSET            model_step.sp   mean of the last 8 clocks of code 0, chopping on
 #   V_RIPPLE            model_step.sp   alternating part of the transistors' excess over the model, last 16 +1 clocks
 #   V_NOISE             noise.sp        the noise row's .noise at code +1, worse chop state
+#   V_KICK, T_KICK      model_step.sp   kick of the clock that steps from code 0 to +1
 
 def bench(run):
     header = os.environ.get("SIGNOFF_HEADER", "")
@@ -348,35 +494,51 @@ def bench(run):
     spice(folder["hold"], "model_hold.sp", header, netlist)
     hold, hold_charge = hold_width(os.path.join(folder["hold"], "hold.raw"))
 
-    # whole circuit: clocked step, then .noise at code +1
+    # whole circuit: clocked step and segment, then .noise at code +1
+    segment = read_codes(SEGMENT)
+    expected = drive_codes(segment)
     spice(folder["step"], "model_step.sp", header, netlist)
-    transistor = transistor_means(os.path.join(folder["step"], "step.raw"))
+    time, vout, edges, transistor = transistor_run(os.path.join(folder["step"], "step.raw"), expected)
+    kick_size, kick_time = kick(time, vout, edges)
     spice(folder["noise"], os.path.join(ROOT, "benches", "noise.sp"), header, netlist)
     noise = noise_floor(folder["noise"])
 
-    # delay fit over a grid of model copies
+    # kick from the step, then the delay fit on the segment over a grid of
+    # model copies, with and without the kick
     parameters = {"I_UNIT": unit, "R_FB": resistance, "C_FB": capacitance, "T_HOLD": hold}
+    kick_peak, kick_rise = fit_kick(time, vout, edges, 2 * unit * resistance, resistance * capacitance, hold)
     sources = ("blechop_model.sv", "blechop_model_step_tb.sv")
     top = "blechop_model_step_tb"
-    grid = icarus(folder["model"], top, sources,
-                  dict(parameters, T_EXCESS=0.0, COPIES=EXCESS_COPIES, EXCESS_STEP=EXCESS_STEP),
-                  os.path.join(folder["model"], "grid.txt"))
-    models, signs = read_step(grid, EXCESS_COPIES)
-    excess = fit_excess(transistor, models, signs)
+    drive = [f"+segment={SEGMENT}"]
+    fits = {}
+    for name, kicked in (("plain", dict(parameters)),
+                         ("kicked", dict(parameters, V_KICK=kick_peak, T_KICK=kick_rise))):
+        grid = icarus(folder["model"], top, sources,
+                      dict(kicked, T_EXCESS=0.0, COPIES=EXCESS_COPIES, EXCESS_STEP=EXCESS_STEP),
+                      os.path.join(folder["model"], f"grid_{name}.txt"), drive)
+        models, signs = read_step(grid, EXCESS_COPIES, expected)
+        fits[name] = fit_excess(transistor, models, signs)
+    parameters.update(V_KICK=kick_peak, T_KICK=kick_rise)
+    excess = fits["kicked"]
 
     # offset and ripple against the model at that delay
-    offset = float(np.mean(transistor[ZERO_CLOCKS - OFFSET_CLOCKS:ZERO_CLOCKS]))
+    offset = float(np.mean(transistor[ZERO_WINDOW]))
     plain = icarus(folder["model"], top, sources, dict(parameters, T_EXCESS=excess),
-                   os.path.join(folder["model"], "plain.txt"))
-    ripple = ripple_of(transistor, read_step(plain, 1)[0][0], signs, offset)
+                   os.path.join(folder["model"], "plain.txt"), drive)
+    ripple = ripple_of(transistor, read_step(plain, 1, expected)[0][0], signs, offset)
 
-    # the whole model: step and SNR
+    # the whole model: step, segment and SNR, and the segment without the kick
     parameters.update(T_EXCESS=excess, V_OFFSET=offset, V_RIPPLE=ripple, V_NOISE=noise)
-    final = icarus(folder["model"], top, sources, parameters, os.path.join(folder["model"], "step.txt"))
-    model_step = step_of(read_step(final, 1)[0][0])
+    final = icarus(folder["model"], top, sources, parameters, os.path.join(folder["model"], "step.txt"), drive)
+    model_means = read_step(final, 1, expected)[0][0]
+    model_step = step_of(model_means)
     transistor_step = step_of(transistor)
     if transistor_step <= 0:
         raise MeasureError(f"transistor step {transistor_step:.4g} V is not positive")
+    residual = stream_residual(transistor, model_means, transistor_step)
+    unkicked = icarus(folder["model"], top, sources, dict(parameters, V_KICK=0.0, T_EXCESS=fits["plain"]),
+                      os.path.join(folder["model"], "unkicked.txt"), drive)
+    residual_unkicked = stream_residual(transistor, read_step(unkicked, 1, expected)[0][0], transistor_step)
     record = icarus(folder["model"], "blechop_model_snr_tb",
                     ("blechop_model.sv", "blechop_sdm2.sv", "blechop_model_snr_tb.sv"),
                     dict(parameters, RECORD=RECORD, CYCLES=CYCLES, AMPLITUDE=AMPLITUDE),
@@ -388,7 +550,10 @@ def bench(run):
             ("i_unit_ua", unit * 1e6), ("r_fb_kohm", resistance * 1e-3), ("c_fb_pf", capacitance * 1e12),
             ("hold_ns", hold * 1e9), ("hold_charge_ns", hold_charge * 1e9), ("excess_ns", excess * 1e9),
             ("offset_mv", offset * 1e3), ("ripple_mv", ripple * 1e3), ("noise_uvrms", noise * 1e6),
-            ("snr_db", ratio)]
+            ("snr_db", ratio), ("stream_residual_pct", residual),
+            ("kick_mv", kick_size * 1e3), ("kick_ns", kick_time * 1e9),
+            ("model_kick_mv", kick_peak * 1e3), ("model_kick_rise_ns", kick_rise * 1e9),
+            ("excess_unkicked_ns", fits["plain"] * 1e9), ("stream_residual_unkicked_pct", residual_unkicked)]
 
 
 def main(arguments):

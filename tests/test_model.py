@@ -20,11 +20,18 @@ STEP_SOURCES = ("blechop_model.sv", "blechop_model_step_tb.sv")
 CLOCKS = model_bench.ZERO_CLOCKS + model_bench.PLUS_CLOCKS
 
 
-def run_step(folder, name, copies=1, **parameters):
-    """Clock means of the step testbench, [copy, clock], and the ripple signs."""
+def run_step(folder, name, copies=1, segment=None, **parameters):
+    """Output file of the step testbench, with the segment file if given."""
+    plusargs = [f"+segment={segment}"] if segment else []
     output = model_bench.icarus(str(folder), STEP_TB, STEP_SOURCES, dict(parameters, COPIES=copies),
-                                str(folder / f"{name}.txt"))
+                                str(folder / f"{name}.txt"), plusargs)
     return output
+
+
+def segment_file(folder, codes, name="segment.txt"):
+    path = folder / name
+    path.write_text("# test segment\n" + "".join(f"{code}\n" for code in codes))
+    return str(path)
 
 
 # ------------------------------------------------------------------------------
@@ -87,8 +94,12 @@ def test_noise_per_clock_sigma(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_delay_fit_recovers_delay_and_ripple(tmp_path):
-    grid, signs = model_bench.read_step(run_step(tmp_path, "grid", copies=61, T_EXCESS=0.0), 61)
-    truth, _ = model_bench.read_step(run_step(tmp_path, "truth", T_EXCESS=23.4e-9), 1)
+    segment = model_bench.read_codes(model_bench.SEGMENT)
+    expected = model_bench.drive_codes(segment)
+    path = model_bench.SEGMENT
+    grid, signs = model_bench.read_step(run_step(tmp_path, "grid", copies=61, segment=path, T_EXCESS=0.0),
+                                        61, expected)
+    truth, _ = model_bench.read_step(run_step(tmp_path, "truth", segment=path, T_EXCESS=23.4e-9), 1, expected)
     # transistor stand-in: 1 % more gain, offset and ripple
     transistor = 1.01 * truth[0] + 0.5e-3 + 0.2e-3 * signs
     excess = model_bench.fit_excess(transistor, grid, signs)
@@ -100,19 +111,26 @@ def test_delay_fit_recovers_delay_and_ripple(tmp_path):
 
 
 def test_delay_fit_at_grid_end_fails(tmp_path):
-    grid, signs = model_bench.read_step(run_step(tmp_path, "grid", copies=5, T_EXCESS=0.0), 5)
-    truth, _ = model_bench.read_step(run_step(tmp_path, "truth", T_EXCESS=40e-9), 1)
+    path = model_bench.SEGMENT
+    expected = model_bench.drive_codes(model_bench.read_codes(path))
+    grid, signs = model_bench.read_step(run_step(tmp_path, "grid", copies=5, segment=path, T_EXCESS=0.0),
+                                        5, expected)
+    truth, _ = model_bench.read_step(run_step(tmp_path, "truth", segment=path, T_EXCESS=40e-9), 1, expected)
     with pytest.raises(MeasureError):
         model_bench.fit_excess(truth[0], grid, signs)
 
 
 def test_step_of_windows():
-    means = np.zeros(CLOCKS)
+    # the segment after the +1 clocks does not enter the step
+    means = np.zeros(CLOCKS + 32)
     means[:model_bench.ZERO_CLOCKS] = 0.2e-3
-    means[model_bench.ZERO_CLOCKS:] = 1.05
+    means[model_bench.ZERO_CLOCKS:CLOCKS] = 1.05
     means[model_bench.ZERO_CLOCKS:CLOCKS - model_bench.STEP_CLOCKS] = 0.5
+    means[CLOCKS:] = -0.3
     assert model_bench.step_of(means) == pytest.approx(1.05 - 0.2e-3)
     assert model_bench.step_of(-means) == pytest.approx(-(1.05 - 0.2e-3))
+    with pytest.raises(MeasureError):
+        model_bench.step_of(means[:CLOCKS - 1])
 
 
 def test_read_step_refuses_garbled(tmp_path):
@@ -126,6 +144,230 @@ def test_read_step_refuses_garbled(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         model_bench.read_step(str(path), 1)
+
+
+# ------------------------------------------------------------------------------
+# Code timing
+# ------------------------------------------------------------------------------
+
+def test_model_takes_the_code_of_its_own_clock(tmp_path):
+    # a code driven 3 ns after an edge belongs to the clock that the edge starts
+    codes = [0, 1, 1, -1, 0, -1, 1, 0]
+    expected = model_bench.drive_codes(codes)
+    means, _ = model_bench.read_step(run_step(tmp_path, "own", segment=segment_file(tmp_path, codes)),
+                                     1, expected)
+    shifted = np.concatenate(([expected[0]], expected[:-1]))
+    with pytest.raises(MeasureError):
+        model_bench.read_step(str(tmp_path / "own.txt"), 1, shifted)
+
+
+def test_code_after_the_hold_belongs_to_the_next_clock(tmp_path):
+    # the latch closes as HOLD falls, so a code that arrives later waits a clock
+    codes = [0, 1, -1, 0]
+    table = np.loadtxt(run_step(tmp_path, "late", segment=segment_file(tmp_path, codes),
+                                SKEW=25.0, T_HOLD=20e-9))
+    taken = table[:, 2]
+    expected = model_bench.drive_codes(codes)
+    np.testing.assert_array_equal(taken[1:], expected[:-1])
+
+
+def test_first_plus_clock_mean_follows_the_drive(tmp_path):
+    # the model with no excess delay conducts 2 I from the end of the hold of
+    # the first +1 clock, so its mean is 2 I/C (T - T_HOLD)^2 / 2 / T to first order
+    table = np.loadtxt(run_step(tmp_path, "first", PLUS_CLOCKS=2, T_EXCESS=0.0))
+    first = table[model_bench.ZERO_CLOCKS, 4]
+    span = PERIOD - 20e-9
+    assert first == pytest.approx(2 * 30e-6 / 40e-12 * span ** 2 / 2 / PERIOD, rel=0.1)
+    assert table[model_bench.ZERO_CLOCKS - 1, 4] == 0
+
+
+def drive_waveform(codes, shift=0, skew=3e-9, first=40.5e-9, step=0.1e-9):
+    """CLK, UP and DN of a run whose code k changes skew after edge k + shift."""
+    clocks = len(codes)
+    time = np.arange(0, first + clocks * PERIOD + 10e-9, step)
+    phase = (time - first) % PERIOD
+    clock = np.where((time >= first) & (phase < PERIOD / 2), 1.2, 0.0)
+    index = np.floor((time - first - skew) / PERIOD).astype(int) - shift
+    code = np.array([codes[k] if 0 <= k < clocks else 0 for k in index])
+    up = np.where(code == 1, 1.2, 0.0)
+    dn = np.where(code == -1, 1.2, 0.0)
+    return time, clock, up, dn
+
+
+@pytest.mark.parametrize("shift", [0, 1])
+def test_drive_check_catches_a_one_clock_shift(shift):
+    codes = [0, 0, 1, 1, 0, -1, 1, -1, 0]
+    time, clock, up, dn = drive_waveform(codes, shift=shift)
+    edges = model_bench.measure.clock_edges(time, clock)
+    driven = model_bench.driven_codes(time, up, dn, edges, 0.6)
+    assert len(driven) == len(codes)
+    if shift == 0:
+        model_bench.check_drive(driven, codes, "run")
+    else:
+        with pytest.raises(MeasureError):
+            model_bench.check_drive(driven, codes, "run")
+
+
+def test_drive_check_refuses_a_short_run():
+    with pytest.raises(MeasureError):
+        model_bench.check_drive([0, 1], [0, 1, 1], "run")
+
+
+def test_segment_files_agree():
+    # the deck's sources and the model's codes come from one generator
+    import make_segment
+    codes = model_bench.read_codes(model_bench.SEGMENT)
+    assert codes == make_segment.segment()
+    assert len(codes) >= 24
+    assert {(a, b) for a, b in zip(codes, codes[1:]) if a != b} >= {(0, 1), (1, 0), (0, -1), (-1, 0)}
+    text = open(os.path.join(ROOT, "model", "decks", "model_drive.inc")).read()
+    assert f".param segment_clocks = {len(codes)}" in text
+
+
+def test_read_codes_refuses_garbled(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("# codes\n0\n2\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_codes(str(path))
+    path.write_text("# only a comment\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_codes(str(path))
+    with pytest.raises(MeasureError):
+        model_bench.read_codes(str(tmp_path / "missing.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Segment residual and kick
+# ------------------------------------------------------------------------------
+
+def test_stream_residual_known_answer():
+    first = model_bench.SEGMENT_FIRST
+    model = np.linspace(0.0, 1.0, first + 32)
+    transistor = model.copy()
+    # the step part differs, which must not count
+    transistor[:first] += 0.1
+    transistor[first:] += 5e-3 * np.where(np.arange(32) % 2, 1.0, -1.0)
+    assert model_bench.stream_residual(transistor, model, 1.0) == pytest.approx(0.5, rel=1e-9)
+    assert model_bench.stream_residual(transistor, model, 0.5) == pytest.approx(1.0, rel=1e-9)
+    transistor[first:] = model[first:] + 2e-3
+    assert model_bench.stream_residual(transistor, model, 1.0) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_stream_residual_refuses_bad_input():
+    first = model_bench.SEGMENT_FIRST
+    model = np.zeros(first + 32)
+    transistor = model.copy()
+    transistor[first + 3] = np.nan
+    with pytest.raises(MeasureError):
+        model_bench.stream_residual(transistor, model, 1.0)
+    with pytest.raises(MeasureError):
+        model_bench.stream_residual(model[:-1], model, 1.0)
+    with pytest.raises(MeasureError):
+        model_bench.stream_residual(model, model, -1.0)
+    with pytest.raises(MeasureError):
+        model_bench.stream_residual(model[:first], model[:first], 1.0)
+
+
+def kick_run(dips, glitch=20e-3, step=0.05e-9):
+    """Output of a step run: alternating chop glitches after every edge, and
+    triangular dips (start after the edge, width, depth) in the step clock."""
+    clocks = model_bench.ZERO_CLOCKS + 4
+    edges = 40.5e-9 + PERIOD * np.arange(clocks + 1)
+    time = np.arange(0, edges[-1] + 10e-9, step)
+    vout = np.zeros_like(time)
+    for clock, edge in enumerate(edges[:-1]):
+        inside = (time >= edge) & (time < edge + 5e-9)
+        vout[inside] += glitch * (1 if clock % 2 else -1) * np.sin(np.pi * (time[inside] - edge) / 5e-9)
+    step_edge = edges[model_bench.ZERO_CLOCKS]
+    ramp = np.clip((time - step_edge - 110e-9) / 40e-9, 0, 1)
+    vout += 1.0 * ramp
+    for start, width, depth in dips:
+        offset = time - step_edge - start
+        shape = np.clip(1 - np.abs(2 * offset / width - 1), 0, None)
+        vout -= depth * np.where((offset >= 0) & (offset <= width), shape, 0)
+    return time, vout, edges
+
+
+def test_kick_known_answer():
+    time, vout, edges = kick_run([(20e-9, 40e-9, 45e-3)])
+    size, duration = model_bench.kick(time, vout, edges)
+    assert size == pytest.approx(45e-3, rel=0.01)
+    assert duration == pytest.approx(40e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kick_takes_the_deeper_dip(order):
+    dips = [(15e-9, 20e-9, 30e-3), (60e-9, 30e-9, 50e-3)]
+    if order:
+        dips = [(15e-9, 30e-9, 50e-3), (60e-9, 20e-9, 30e-3)]
+    time, vout, edges = kick_run(dips)
+    size, duration = model_bench.kick(time, vout, edges)
+    assert size == pytest.approx(50e-3, rel=0.01)
+    assert duration == pytest.approx(30e-9, abs=0.5e-9)
+
+
+def test_kick_of_a_clean_step_is_zero_and_a_shift_is_seen():
+    time, vout, edges = kick_run([])
+    assert model_bench.kick(time, vout, edges)[0] < 1e-9
+    time, vout, edges = kick_run([(20e-9, 40e-9, 45e-3)])
+    assert model_bench.kick(time, vout, edges, clock=model_bench.ZERO_CLOCKS + 1)[0] < 1e-3
+
+
+def test_kick_refuses_bad_output():
+    time, vout, edges = kick_run([(20e-9, 40e-9, 45e-3)])
+    vout[len(vout) // 2:] = np.nan
+    with pytest.raises(MeasureError):
+        model_bench.kick(time, vout, edges)
+    with pytest.raises(MeasureError):
+        model_bench.kick(time, vout, edges[:model_bench.ZERO_CLOCKS])
+
+
+def test_model_kick_in_the_step_clock(tmp_path):
+    # the kick of the first +1 clock is an alpha function that starts as HOLD
+    # falls, so its share of the clock mean is known; settled clocks cancel
+    peak, rise, hold = 30e-3, 15e-9, 20e-9
+    plain = np.loadtxt(run_step(tmp_path, "plain", PLUS_CLOCKS=40, T_HOLD=hold))[:, 4]
+    kicked = np.loadtxt(run_step(tmp_path, "kicked", PLUS_CLOCKS=40, T_HOLD=hold,
+                                 V_KICK=peak, T_KICK=rise))[:, 4]
+    length = PERIOD - hold
+    area = peak * math.e * rise * (1 - math.exp(-length / rise) * (1 + length / rise))
+    step = model_bench.ZERO_CLOCKS
+    assert kicked[step] - plain[step] == pytest.approx(-area / PERIOD, rel=1e-6)
+    np.testing.assert_allclose(kicked[:step], plain[:step], atol=1e-12)
+    assert abs(kicked[-1] - plain[-1]) < 0.02 * area / PERIOD
+
+
+def test_model_kick_follows_the_code_sign(tmp_path):
+    codes = [0, -1, -1, 0]
+    expected = model_bench.drive_codes(codes)
+    segment = segment_file(tmp_path, codes)
+    plain, _ = model_bench.read_step(run_step(tmp_path, "plain", segment=segment), 1, expected)
+    kicked, _ = model_bench.read_step(run_step(tmp_path, "kicked", segment=segment, V_KICK=30e-3,
+                                               T_KICK=15e-9), 1, expected)
+    difference = kicked[0] - plain[0]
+    first = model_bench.SEGMENT_FIRST
+    # +1 stops at the segment's first edge, -1 starts a clock later
+    assert difference[first] > 0 and difference[first + 1] > difference[first]
+
+
+def step_response(offsets, hold, delay, full, tau, peak, rise):
+    ramp = full * (1 - np.exp(-np.clip(offsets - hold - delay, 0, None) / tau))
+    return ramp - peak * model_bench.kick_shape(offsets, hold, rise)
+
+
+@pytest.mark.parametrize("peak, rise", [(30e-3, 17e-9), (15e-3, 9e-9)])
+def test_fit_kick_recovers_size_and_rise(peak, rise):
+    clocks = model_bench.ZERO_CLOCKS + 2
+    edges = 40.5e-9 + PERIOD * np.arange(clocks + 1)
+    time = np.arange(0, edges[-1] + 5e-9, 0.1e-9)
+    offsets = time - edges[model_bench.ZERO_CLOCKS]
+    # an alternating glitch on every clock, which the code-0 reference takes off
+    phase = (time - edges[0]) % PERIOD
+    glitch = 5e-3 * np.where(((time - edges[0]) // PERIOD) % 2, 1, -1) * np.exp(-phase / 3e-9)
+    vout = np.where(offsets >= 0, step_response(offsets, 20e-9, 28e-9, 1.2, 0.8e-6, peak, rise), 0) + glitch
+    size, found = model_bench.fit_kick(time, vout, edges, 1.2, 0.8e-6, 20e-9)
+    assert size == pytest.approx(peak, rel=0.02)
+    assert found == pytest.approx(rise, abs=0.6e-9)
 
 
 # ------------------------------------------------------------------------------

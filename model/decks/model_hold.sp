@@ -6,7 +6,7 @@ blechop model bench: HOLD width and the DAC's hold factor, clocked at code +1
 .param period = 156.25n
 .param first  = 40n
 
-.option method=gear reltol=1e-4 rshunt=1e13 cshunt=1e-14
+.option method=gear reltol=1e-4 rshunt=1e13
 
 VVDD    vdd     0  {vdd}
 VVDIG   vdig    0  {vdig}
@@ -50,7 +50,9 @@ CWCLK   clk     0  50f
 
 .tran 0.2n {first+6*period+45n} 0 1n
 .control
-optran 0 0 0 20n 40u 0
+* A 5 ns power-up step: with 20 ns the first time point failed at tt and no
+* retry recovered. HOLD moved by 1 ps between 5 ns and 2 ns steps.
+optran 0 0 0 5n 40u 0
 save v(vdd) v(clk) v(hold) v(ph1) v(ph1b) v(ph2) v(ph2b) i(vsump) i(vsumn)
 save v(bias_rdy) v(xdac.rdyb) v(xdac.vbn) v(xdac.ndr) v(xdac.vbp) v(ib_dac)
 run

@@ -1,6 +1,6 @@
-blechop model bench: transistor step from code 0 to +1, clocked, chopping on
+blechop model bench: transistor step from code 0 to +1 and a modulator segment, clocked, chopping on
 *------------------------------------------------------------------------------
-* model_step.sp   whole circuit clocked, 16 clocks of code 0, 32 of +1
+* model_step.sp   whole circuit clocked, code 0, +1, then a modulator segment
 *------------------------------------------------------------------------------
 
 .include benches/clocked.inc
@@ -8,21 +8,20 @@ blechop model bench: transistor step from code 0 to +1, clocked, chopping on
 .param zero_clocks = 16
 .param plus_clocks = 32
 
-* chopping from the second clock, code +1 after zero_clocks
+* chopping from the second clock; UP and DN, with segment_clocks
+VSEL    sel_s   0  0
 VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
-VUP     up_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0
-+                      {first+zero_clocks*period+skew} 0
-+                      {first+zero_clocks*period+skew+1n} {vdig})
-VDN     dn_s    0  PWL(0 {vdig} {first+skew} {vdig} {first+skew+1n} 0)
+.include model/decks/model_drive.inc
 
-* ends just after the rising edge that closes the last +1 clock
-.tran 0.5n {first+(zero_clocks+plus_clocks)*period+10n}
-.option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-14
+* ends just after the rising edge that closes the segment
+.tran 0.5n {first+(zero_clocks+plus_clocks+segment_clocks)*period+10n}
+.option method=gear reltol=1e-3 rshunt=1e13
 .control
-optran 0 0 0 20n 40u 0
-save clk vout supply ready rdyb nline pline
+* 5 ns power-up step, as in model_hold.sp
+optran 0 0 0 5n 40u 0
+save clk up dn vout supply ready rdyb nline pline
 run
 set filetype=ascii
-write step.raw clk vout supply ready rdyb nline pline
+write step.raw clk up dn vout supply ready rdyb nline pline
 .endc
 .end
