@@ -17,8 +17,9 @@ VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
 .tran 0.5n {first+(zero_clocks+plus_clocks+segment_clocks)*period+10n}
 .option method=gear reltol=1e-3 rshunt=1e13
 .control
-* 5 ns power-up step, as in model_hold.sp
-optran 0 0 0 5n 40u 0
+* A 2 ns power-up step: the first time point failed at tt with 20 ns and at
+* ff_cold with 5 ns, and no retry recovered.
+optran 0 0 0 2n 40u 0
 save clk up dn vout supply ready rdyb nline pline
 run
 set filetype=ascii
