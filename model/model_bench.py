@@ -39,8 +39,10 @@ SEGMENT = os.path.join(DECKS, "model_segment.txt")
 OFFSET_CLOCKS = 8         # last clocks of code 0
 STEP_CLOCKS = 16          # last clocks of +1
 SEGMENT_FIRST = ZERO_CLOCKS + PLUS_CLOCKS
-EXCESS_STEP = 1e-9        # delay grid of the fit, from 0
-EXCESS_COPIES = 61
+ZERO_WINDOW = slice(ZERO_CLOCKS - OFFSET_CLOCKS, ZERO_CLOCKS)
+PLUS_WINDOW = slice(ZERO_CLOCKS + PLUS_CLOCKS - STEP_CLOCKS, ZERO_CLOCKS + PLUS_CLOCKS)
+EXCESS_STEP = 1e-9        # delay grid of the fit, 0 to 90 ns
+EXCESS_COPIES = 91
 CODE_SAMPLE = 10e-9       # after each edge, inside HOLD, for the drive check
 
 # ------------------------------------------------------------------------------
@@ -304,10 +306,6 @@ def read_step(path, copies, expected=None):
         raise MeasureError(f"{path}: the model took code {int(codes[clock])} in clock {clock}, "
                            f"{int(expected[clock])} was driven")
     return means, signs
-
-
-ZERO_WINDOW = slice(ZERO_CLOCKS - OFFSET_CLOCKS, ZERO_CLOCKS)
-PLUS_WINDOW = slice(ZERO_CLOCKS + PLUS_CLOCKS - STEP_CLOCKS, ZERO_CLOCKS + PLUS_CLOCKS)
 
 
 def step_of(means):
