@@ -570,6 +570,40 @@ under 1 ns for the spread of the detector and the gates if every corner and
 crossing is to hold 16 to 26 ns. A width taken from the clock rather than
 from an on-chip RC would avoid this, and it is not built.
 
+3.7 Delays timed by RC alone
+----------------------------
+
+Every delay of the block is now an rppd resistor charging a cap_cmim
+capacitor between minimum-length buffers: the HOLD one-shot, the chop-state
+delay that makes the old phase fall after HOLD rises, and the two
+non-overlap delays. The weak long-channel stages of notes 3.2 and 3.4 are
+gone. A CMOS inverter as the HOLD detector still moved its threshold from
+0.444 VDD (cold) to 0.469 VDD (hot), up to 5 % of RC on top of the 0.80 to
+1.23 spread of rppd and cap_cmim, which alone nearly fills the 16 to 26 ns
+window. The ramp (hold_ramp, about 960 fF, charged through 37 kOhm) is now
+compared with 0.4 VDD from five matched rppd units (hold_ref), so HOLD ends
+at 0.51 RC at every supply and transistor corner.
+
+3.8 Comparator delay
+--------------------
+
+The PMOS-input comparator of note 3.7 took 2.0 ns at ss_hot and 1.0 ns at
+ff_cold, which widened the spread at the two corners that set the window.
+Twice its bias current and a 4 um input pair reduced the difference, and
+starting the pulse from ckb2, two inverters later than ckb1, cancels most
+of the rest, because those inverters slow down at the slow corners as the
+comparator does. HOLD spans 16.37 ns (ff_cold) to 25.61 ns (ss_hot) over
+the corners and 16.91 to 24.76 ns at the crossings (holdtiming, signoff sim
+at each corner and crossing).
+
+3.9 Operating point of the block benches
+----------------------------------------
+
+With the comparator in the block, the operating point of the holdtiming
+and clkgen_block benches ran into NaN in gmin stepping at ff_cold, and which
+netlist edits converged looked random. ``rshunt=1e12``, as the whole-circuit
+benches use, makes it converge.
+
 4. Whole circuit
 ================
 
@@ -911,6 +945,30 @@ extracted core, stepmatch with the bench-driven sequence). The pattern run
 took 11.3 CPU minutes against 16.9 at 1e-4, so both benches are back at
 1e-3.
 
+4.23 Code and chop state held until BIAS_RDY
+--------------------------------------------
+
+Every clocked and static bench set the DAC latch by .ic, because a
+power-up that loaded the code through the latch stopped at one corner or
+another (notes 4.11 and 4.13). The clock generator now holds HOLD high and
+its chop enable low while BIAS_RDY is low. The DAC dumps its cells and its
+latch stays open to UP and DN through the power-up, and the chop state
+follows CHOP_SEL through both open latches. When BIAS_RDY rises, HOLD falls
+and the latch holds the code that was presented, so the static benches
+start at code +1 and the clocked benches at code 0 with no node set. At tt
+the noise row read 9.31 uVrms and the step 1.0138 V with the 10 fF shunts
+still in, the same as with the .ic lines (signoff sim noise and function at
+tt).
+
+4.24 Pattern window
+-------------------
+
+The pattern bench averages 64 clocks, as the specification asks, after 36
+clocks of settling. With 20 clocks of settling the tt error moved from
+0.0182 % to 0.0280 %, so the settling stays (signoff sim pattern at tt with
+--at settle_clocks=20 and 36). The longer window adds about 5 CPU minutes a
+corner.
+
 5. Logic and co-simulation
 ==========================
 
@@ -1014,3 +1072,41 @@ idle nodes, as benches/frame.inc does.
 Icarus refused a parameter ("invalid value specified for defparam") because
 a NumPy value was formatted as np.float64(...) on the iverilog -P line.
 model/model_bench.py formats every parameter as a plain number.
+
+6.4 The model one clock late
+----------------------------
+
+The model took UP and DN at the rising CLK edge, while the DAC latch is
+open while HOLD is high and conducts the code present as HOLD falls. The
+model's step testbench drove the model one clock earlier than the
+transistor deck, which hid the lag, and a modulator stream through both
+differed by 80 mV RMS in clock means. The model now latches the code T_HOLD
+after the edge, every model testbench drives each code 3 ns after its own
+edge as the transistor decks do, and the model bench checks the code on UP
+and DN 10 ns after every edge of its transistor run against the codes that
+the model is given.
+
+6.5 Wrong-way kick
+------------------
+
+When the DAC current switches on after HOLD, it flows through the feedback
+capacitors into the load before the amplifier answers, and the output moves
+the wrong way: 31.3 mV for 38.2 ns at tt (model bench). A single excess
+delay absorbed it, at 39 ns. The model now adds a wrong-way pulse of V_KICK
+a unit code for every switch of the DAC current, an alpha function peaking
+T_KICK after the switch, fitted on the step clock of the bench's own
+transistor run. On the 32-clock modulator segment of the same run the
+clock-by-clock residual falls from 0.654 % of the step to 0.179 % at tt and
+the fitted excess delay from 39 ns to 28 ns.
+
+6.6 Model decks without node shunts
+-----------------------------------
+
+Without the 10 fF node shunts the HOLD and step runs stopped at their first
+power-up time point ("Transient op failed, timestep too small"), the step
+run at tt and, with a 5 ns step, at ff_cold. A 2 ns optran step powers both
+up. HOLD at tt reads 20.419 ns with a 5 ns step and 20.418 ns with 2 ns, and
+20.42 ns without the shunts against 23.50 ns with them, which matches the
+holdtiming bench. The step deck also left CHOP_SEL undriven behind its
+500 Ohm, and since the chop state follows CHOP_SEL through the power-up it
+is now driven low as in the function bench.
