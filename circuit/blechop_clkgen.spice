@@ -63,9 +63,9 @@ XMB4P  ckb2      ck2       VDD  VDD  sg13_hv_pmos w=2.5u l=0.45u ng=1
 XMB5N  ck3       ckb2      VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XMB5P  ck3       ckb2      VDD  VDD  sg13_hv_pmos w=2.5u l=0.45u ng=1
 
-* ramp switch drive, low while CLK is high
-XMB0N  hold_go   ck1       VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
-XMB0P  hold_go   ck1       VDD  VDD  sg13_hv_pmos w=2.5u l=0.45u ng=1
+* ramp switch and comparator enable, low while CLK is high
+XMB0N  hold_go   ck1       VSS  VSS  sg13_hv_nmos w=3u   l=0.45u ng=1
+XMB0P  hold_go   ck1       VDD  VDD  sg13_hv_pmos w=8u   l=0.45u ng=1
 
 * ready complement
 XMR1N  rdyb      BIAS_RDY  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
@@ -197,11 +197,11 @@ XMD6P  ph2_late  ph2_dly   VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
 * at the slow corners as the comparator's does and cancels it in the width.
 
 * ramp
-XMH1P  hold_top  hold_go   VDD  VDD  sg13_hv_pmos w=6u   l=0.45u ng=1  ; Ron under 1 % of R
-XMH0N  hold_top  hold_go   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
-XRH1   hold_top  hold_ramp VSS  rppd w=1u   l=143u b=0             ; 37 kOhm
-XCH1   hold_ramp VSS       cap_cmim w=25u l=25u                    ; 960 fF
-XMH1N  hold_ramp hold_go   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
+XMH1P  hold_top  hold_go   VDD  VDD  sg13_hv_pmos w=12u  l=0.45u ng=1  ; Ron under 1 % of R
+XMH0N  hold_top  hold_go   VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XRH1   hold_top  hold_ramp VSS  rppd w=1u   l=74.5u b=0             ; 19.5 kOhm
+XCH1   hold_ramp VSS       cap_cmim w=35u l=35u                    ; 1.9 pF, large against node load
+XMH1N  hold_ramp hold_go   VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 
 * 0.4 VDD, two of five matched units
 XRH2   VDD       hold_rt1  VSS  rppd w=0.5u l=150u b=0             ; 78 kOhm each
@@ -209,24 +209,29 @@ XRH3   hold_rt1  hold_rt2  VSS  rppd w=0.5u l=150u b=0
 XRH4   hold_rt2  hold_ref  VSS  rppd w=0.5u l=150u b=0
 XRH5   hold_ref  hold_rb1  VSS  rppd w=0.5u l=150u b=0
 XRH6   hold_rb1  VSS       VSS  rppd w=0.5u l=150u b=0
-XCH2   hold_ref  VSS       cap_cmim w=10u l=10u                    ; holds off the comparator's kick
+XCH2   hold_ref  VSS       cap_cmim w=14u l=14u                    ; holds off the comparator's kick
 
 * comparator bias, about 20 uA
-XMH2P  hold_bias hold_bias VDD  VDD  sg13_hv_pmos w=2u   l=2u    ng=1
+XMH2P  hold_bias hold_bias VDD  VDD  sg13_hv_pmos w=4u   l=1u    ng=1
 XRH7   hold_bias VSS       VSS  rppd w=0.5u l=200u b=0             ; 105 kOhm
 
 * comparator, hold_det rises as the ramp passes hold_ref
-XMH3P  hold_tail hold_bias VDD  VDD  sg13_hv_pmos w=4u   l=2u    ng=1
-XMH4P  hold_dm   hold_ramp hold_tail VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMH5P  hold_det  hold_ref  hold_tail VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMH4N  hold_dm   hold_dm   VSS  VSS  sg13_hv_nmos w=1u   l=1u    ng=1
-XMH5N  hold_det  hold_dm   VSS  VSS  sg13_hv_nmos w=1u   l=1u    ng=1
+* The tail runs at sixteen times the bias and only while CLK is high, so that
+* 10 fF on any comparator node is small against the charge it swings.
+XMHSP  hold_src  hold_go   VDD  VDD  sg13_hv_pmos w=32u  l=0.45u ng=1
+XMH3P  hold_tail hold_bias hold_src VDD sg13_hv_pmos w=64u l=1u  ng=1  ; 320 uA
+XMH4P  hold_dm   hold_ramp hold_tail VDD sg13_hv_pmos w=32u l=0.45u ng=1  ; wide, headroom at 2.7 V
+XMH5P  hold_det  hold_ref  hold_tail VDD sg13_hv_pmos w=32u l=0.45u ng=1
+XMH4N  hold_dm   hold_dm   VSS  VSS  sg13_hv_nmos w=8u   l=1u    ng=1
+XMH5N  hold_det  hold_dm   VSS  VSS  sg13_hv_nmos w=8u   l=1u    ng=1
+XMHDN  hold_det  hold_go   VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMHMN  hold_dm   hold_go   VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 
 * hold_det reaches only the tail voltage, so the first inverter has a low threshold
-XMH6N  hold_endb hold_det  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMH6P  hold_endb hold_det  VDD  VDD  sg13_hv_pmos w=0.4u l=0.45u ng=1
-XMH7N  hold_end  hold_endb VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMH7P  hold_end  hold_endb VDD  VDD  sg13_hv_pmos w=1.5u l=0.45u ng=1
+XMH6N  hold_endb hold_det  VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMH6P  hold_endb hold_det  VDD  VDD  sg13_hv_pmos w=0.8u l=0.45u ng=1
+XMH7N  hold_end  hold_endb VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
+XMH7P  hold_end  hold_endb VDD  VDD  sg13_hv_pmos w=3u   l=0.45u ng=1
 
 * hold_nor = not((ckb1 or hold_end) and BIAS_RDY), high while HOLD is asserted
 * HOLD stays asserted until BIAS_RDY, so the DAC dumps its cells and its code
@@ -358,6 +363,7 @@ CW67   hold_end  VSS  3f
 CW68   hold_nor  VSS  3f
 CW69   mid_h     VSS  2f
 CW70   stack_h   VSS  2f
+CW83   hold_src  VSS  3f
 
 * output drivers, 3 to 10 fF
 CW71   ph1_pre   VSS  3f
