@@ -604,6 +604,36 @@ and clkgen_block benches ran into NaN in gmin stepping at ff_cold, and which
 netlist edits converged looked random. ``rshunt=1e12``, as the whole-circuit
 benches use, makes it converge.
 
+3.10 HOLD width against node load
+---------------------------------
+
+With 10 fF added on every node of the block (cshunt in a scratch copy of
+the holdtiming run at tt), HOLD first grew by 1.68 ns. The comparator's
+output nodes were driven by about 20 uA, and since the ramp crosses the
+reference slowly, near 56 mV/ns, its delay grows with the load on them. The
+ramp capacitor counted too: 10 fF on 960 fF is 1 % of the RC. The
+comparator tail now carries about 320 uA, only while CLK is high, and the
+ramp is 1.9 pF charged through 19.5 kOhm. HOLD moves by 0.247 ns with 10 fF
+on every node and by 0.026 ns with 1 fF (20.520 ns plain at tt), and spans
+16.55 ns (ff_cold) to 25.41 ns (ss_hot) over the corners. A first cut with a
+160 uA tail still moved it by 0.49 ns. The supply power at tt rose from
+2.09 to 2.59 mW (function bench).
+
+3.11 Clock-generator nodes still past the rails
+-----------------------------------------------
+
+The RC delays and level shifters in the manner of the DAC's removed
+q_dly1, q_dly2, en_ls, hold_det, mid_s, stack_h, clk_lsb, ck3 and qb_late
+from the device listing. The inner node stack_m of the master enable still
+rises 0.47 V above VDD at ff_cold (0.41 V at ff_hot_wcs), because the ck1
+edge couples through the outer PMOS into the inner node and into m before
+the NMOS pull m down. m, slave, ph2_late, enb, d, ph1_late and master leave
+the rails by 0.11 to 0.17 V, by edge feedthrough into lightly loaded latch
+and detector outputs. Moving the first-switching input to the output side
+of the stack, or forming the OR of ck1 and ck3 in its own gate, and
+stronger keepers on the latch nodes, are the next steps. The row stays open
+in signoff/pending (devices bench run by hand at ff_cold and ff_hot_wcs).
+
 4. Whole circuit
 ================
 
