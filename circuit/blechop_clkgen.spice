@@ -11,13 +11,18 @@
 * Each weak load is a short switch in series with a long device whose gate is
 * on VSS, so a falling output cannot drag the other output below VSS through a
 * large gate-drain capacitance. The NMOS keepers hold the low output, and the
-* cascode on VDD takes the input's rising edge on its own source. The second
-* pull-down has its gate on VDIG and its source on the input pin.
+* cascode on VDD takes the input's rising edge on its own source. A small
+* inverter on VDIG drives the second pull-down, so each pin sees only gates.
+* A pull-down with its gate on VDIG and its source on the pin stopped every
+* ff_cold power-up at its first time point (trouble with node clk).
 
 * CLK, only the falling edge of clk_lsb is timed
 XMLC1  clk_c     CLK       VSS     VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
 XMLC2  clk_lsb   VDD       clk_c   VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
-XMLC3  clk_ls    VDIG      CLK     VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
+XMLC3  clk_ls    VDD       clk_d   VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
+XMLCA  clk_d     clk_inv   VSS     VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
+XMLCB  clk_inv   CLK       VSS     VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMLCD  clk_inv   CLK       VDIG    VDIG sg13_hv_pmos w=2u   l=0.45u ng=1  ; wide, VDIG is near the hv PMOS Vt
 XMLC4  clk_lsb   clk_ls    clk_la  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMLC5  clk_la    VSS       VDD     VDD  sg13_hv_pmos w=0.5u l=3u    ng=1
 XMLC6  clk_ls    clk_lsb   clk_lb  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -28,7 +33,10 @@ XMLC9  clk_ls    clk_lsb   VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * CHOP_EN
 XMLE1  en_c      CHOP_EN   VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLE2  en_lsb    VDD       en_c    VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
-XMLE3  en_ls     VDIG      CHOP_EN VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMLE3  en_ls     VDD       en_d    VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMLEA  en_d      en_inv    VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMLEB  en_inv    CHOP_EN   VSS     VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMLED  en_inv    CHOP_EN   VDIG    VDIG sg13_hv_pmos w=2u   l=0.45u ng=1  ; wide, VDIG is near the hv PMOS Vt
 XMLE4  en_lsb    en_ls     en_la   VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMLE5  en_la     VSS       VDD     VDD  sg13_hv_pmos w=0.5u l=3u    ng=1
 XMLE6  en_ls     en_lsb    en_lb   VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -39,7 +47,10 @@ XMLE9  en_ls     en_lsb    VSS     VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * CHOP_SEL
 XMLS1  sel_c     CHOP_SEL  VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLS2  sel_lsb   VDD       sel_c   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
-XMLS3  sel_ls    VDIG      CHOP_SEL VSS sg13_hv_nmos w=2u   l=0.45u ng=1
+XMLS3  sel_ls    VDD       sel_d   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMLSA  sel_d     sel_inv   VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+XMLSB  sel_inv   CHOP_SEL  VSS     VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMLSD  sel_inv   CHOP_SEL  VDIG    VDIG sg13_hv_pmos w=2u   l=0.45u ng=1  ; wide, VDIG is near the hv PMOS Vt
 XMLS4  sel_lsb   sel_ls    sel_la  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMLS5  sel_la    VSS       VDD     VDD  sg13_hv_pmos w=0.5u l=3u    ng=1
 XMLS6  sel_ls    sel_lsb   sel_lb  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -300,6 +311,12 @@ CW12   sel_lsb   VSS  2f
 CW13   sel_ls    VSS  2f
 CW14   sel_la    VSS  1f
 CW15   sel_lb    VSS  1f
+CW84   clk_d     VSS  2f
+CW85   clk_inv   VSS  2f
+CW86   en_d      VSS  2f
+CW87   en_inv    VSS  2f
+CW88   sel_d     VSS  2f
+CW89   sel_inv   VSS  2f
 
 * clock and control lines, 3 to 10 fF
 CW16   ck1       VSS  10f

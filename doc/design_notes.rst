@@ -634,6 +634,17 @@ of the stack, or forming the OR of ck1 and ck3 in its own gate, and
 stronger keepers on the latch nodes, are the next steps. The row stays open
 in signoff/pending (devices bench run by hand at ff_cold and ff_hot_wcs).
 
+3.12 Level-shifter input stage
+------------------------------
+
+The level shifters in the manner of the DAC's put the second pull-down's
+source on the input pin, with its gate on VDIG. In the whole circuit every
+ff_cold offset sample then stopped at the first time point of its power-up
+("timestep too small", trouble with node clk), as in note 3.1. A small
+inverter on VDIG now drives a cascoded second pull-down, so each pin sees
+only gates, and the loads keep the DAC's pattern. HOLD at tt reads
+20.515 ns against 20.520 ns (holdtiming).
+
 4. Whole circuit
 ================
 
@@ -999,6 +1010,21 @@ clocks of settling. With 20 clocks of settling the tt error moved from
 --at settle_clocks=20 and 36). The longer window adds about 5 CPU minutes a
 corner.
 
+4.25 Node shunts kept at 10 fF
+------------------------------
+
+Without the 10 fF node shunts the clocked benches stop in their power-up
+at ff_cold, every time at its first time point. On the offset bench at
+ff_cold (six mismatch samples) these were tried: 1 fF on every node (all six
+stopped, trouble with node clk), no shunt with the supplies ramped from
+zero over 1 us by an RC (three stopped, clk and chop_en), no shunt with a
+2 ns power-up step (samples 2 and 3 stopped, trouble with node
+xbias.rising), and no shunt with optran's own supply ramp of 5 us (NaN at
+the first step). With 10 fF the samples run. The shunts stay, and
+signoff/pending keeps the row. With the clock generator of notes 3.7 to
+3.10 they lengthen HOLD by 0.25 ns at tt, where they lengthened it by 3 ns
+before.
+
 5. Logic and co-simulation
 ==========================
 
@@ -1140,3 +1166,13 @@ up. HOLD at tt reads 20.419 ns with a 5 ns step and 20.418 ns with 2 ns, and
 holdtiming bench. The step deck also left CHOP_SEL undriven behind its
 500 Ohm, and since the chop state follows CHOP_SEL through the power-up it
 is now driven low as in the function bench.
+
+6.7 Model decks back on the node shunts
+---------------------------------------
+
+Without node shunts the HOLD run stopped at ss_cold at its first power-up
+time point (trouble with node xbias.rising) even with a 2 ns step, so the
+model rows had no figure there. Both model decks carry the 10 fF shunts of
+the clocked benches again (note 4.25), so T_HOLD is taken under the same
+load as the transistor step that the model is compared with.
+

@@ -296,9 +296,10 @@ run as stated below.
 
 The built specification was read again at a design review, and a few
 cases were run outside CI: the noise bench at the corner crossings, the
-startup bench with a 1 ms supply ramp and the device voltage listing. The
-table gives the cases that the DAC, its bias and its level shifters answer,
-with the change made and the row, test or run that covers each.
+startup bench with a 1 ms supply ramp, the device voltage listing and a
+modulator stream through the whole circuit and the model. The table gives
+every case of the round, with the change made and the row, test or run
+that covers each. Where a case is still open, signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -366,3 +367,98 @@ with the change made and the row, test or run that covers each.
        while BIAS_RDY is high; slow_ramp bench (1 ms and 10 ms) outside CI
        by ``make slow-ramp`` (doc/crossings.rst); release bench at ff_cold
        open in signoff/pending
+   * - T2
+     - Every clocked bench and the model bench add 10 fF from every node to
+       ground. At tt the step reads 1.0139 V with them and 1.0330 V with
+       1 fF, and HOLD lengthens from 20.50 to 23.50 ns (29.23 ns at
+       ss_hot in the model's run).
+     - serious
+     - The clock generator's HOLD no longer depends on node load: 10 fF on
+       every node moves it by 0.25 ns at tt and 1 fF by 0.03 ns (design
+       notes 3.10). Every node of the block carries estimated wiring. The
+       benches still need the 10 fF shunts to power up at ff_cold; four
+       ways without them were tried (design notes 4.25).
+     - holdtiming rows at five corners and three crossings; open in
+       signoff/pending (hold_width_node_shunts)
+   * - T3
+     - One mismatch draw in six fails to power up at ff_cold, and the
+       clocked and static benches force the DAC latch by .ic.
+     - serious
+     - The clock generator holds HOLD high and chopping off until
+       BIAS_RDY, so the latch loads the code on UP and DN through the
+       power-up and the chop state follows CHOP_SEL. No bench or model
+       deck carries .ic (design notes 4.23).
+     - noise, loop and cmloop rows, whose operating-point check refuses a
+       wrong code; [[fault]] start_hold_slip fails spec:noise; offset row
+       (pending while ff_cold samples stop)
+   * - T4
+     - HOLD is set by parasitic-sized charge: 10 fF per node moves it by
+       3 ns, and it is 15.18 ns at ss_cold_bcs and 27.61 ns at ff_hot_wcs.
+     - serious
+     - Every delay is an rppd and cap_cmim RC between minimum-length
+       buffers, and HOLD ends when a gated comparator sees the ramp pass
+       0.4 VDD from matched rppd units (design notes 3.7, 3.8, 3.10).
+     - holdtiming rows at five corners and three crossings
+       (doc/crossings.rst); [[fault]] hold_resistor_slip fails
+       spec:hold_width_min
+   * - T5 (clock generator)
+     - q_dly1 swings from -0.69 to 4.07 V at ff_cold, 3.6 V, and 103 of
+       316 devices exceed the supply by more than 50 mV.
+     - moderate
+     - The long-channel chain is gone with the RC delays, and the
+       level-shifter loads follow the DAC's pattern. stack_m still rises
+       0.47 V above VDD and seven nodes leave the rails by 0.11 to
+       0.17 V (design notes 3.11).
+     - devices bench at ff_cold and ff_hot_wcs; open in signoff/pending
+       (clkgen_device_voltages)
+   * - T6
+     - The pattern bench averages 32 clocks where the specification asks
+       for 64.
+     - minor
+     - 64 clocks after 36 of settling; 20 clocks of settling moved the tt
+       error from 0.0182 % to 0.0280 % (design notes 4.24).
+     - pattern row at four corners
+   * - T7
+     - ``make sim`` stops on a fresh clone because it does not build the
+       core's layout.
+     - minor
+     - The target builds the layout first.
+     - ``make sim`` on a fresh clone
+   * - T8
+     - CI takes 250 to 283 CPU minutes, past a 2-core machine's limit.
+     - moderate
+     - KLU with a 1 ns step cap took the tt function run from 398 to 221 s
+       and moved the step by 0.014 %, but KLU stopped at ff_cold before
+       (design notes 4.5) and was not run at every corner; trtol 10
+       stopped at tt.
+     - open in signoff/pending (ci_time)
+   * - T9
+     - The model samples the code at the CLK edge, one clock before the
+       DAC conducts it, and its step testbench hides the lag; the
+       wrong-way kick at each code change is not modelled.
+     - serious
+     - The model latches the code T_HOLD after the edge, its testbenches
+       drive each code 3 ns after the edge, and a kick term is fitted on
+       the bench's own transistor step (design notes 6.4, 6.5).
+     - model_stream_residual row on a 32-clock modulator segment at four
+       corners; kick size and duration in the datasheet
+   * - T10
+     - The new runs push the CPU estimate past 300 minutes.
+     - moderate
+     - The modulator segment follows the step windows in the same run,
+       and the new fault aims at the static noise row.
+     - open in signoff/pending (ci_time)
+   * - T12
+     - benches/dacmatch.sp reads the DAC cells by instance name, which
+       extraction renumbers.
+     - moderate
+     - Taken with the drawn DAC: currents at ports, or devices picked by
+       their nets.
+     - not built; the DAC is still a schematic
+   * - T13
+     - Under a layout fault a bench that probes an unlabelled inner net
+       errors at every corner and would count as a catch.
+     - moderate
+     - Taken with the drawn DAC and clock generator: every probed inner
+       net labelled in the block's top cell.
+     - not built; the DAC and the clock generator are still schematics

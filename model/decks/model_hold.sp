@@ -6,7 +6,9 @@ blechop model bench: HOLD width and the DAC's hold factor, clocked at code +1
 .param period = 156.25n
 .param first  = 40n
 
-.option method=gear reltol=1e-4 rshunt=1e13
+* 10 fF node shunts, as in the clocked benches: without them the power-up
+* stopped at its first time point at ss_cold (design notes 6.7)
+.option method=gear reltol=1e-4 rshunt=1e13 cshunt=1e-14
 
 VVDD    vdd     0  {vdd}
 VVDIG   vdig    0  {vdig}

@@ -15,7 +15,9 @@ VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
 
 * ends just after the rising edge that closes the segment
 .tran 0.5n {first+(zero_clocks+plus_clocks+segment_clocks)*period+10n}
-.option method=gear reltol=1e-3 rshunt=1e13
+* 10 fF node shunts, as in the clocked benches: without them the power-up
+* stopped at its first time point at ss_cold (design notes 6.7)
+.option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-14
 .control
 * A 2 ns power-up step: the first time point failed at tt with 20 ns and at
 * ff_cold with 5 ns, and no retry recovered.
