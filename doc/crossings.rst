@@ -43,14 +43,35 @@ BIAS_RDY release (step ramp)     9.31 us       7.45 us       15.49 us      relea
 paused ramp, released at         2.65 V        2.65 V        2.65 V        startup
 paused ramp, worst line error    0.15 mV       0.10 mV       0.33 mV       startup
 DAC least VDS - VDSAT            191 mV        158 mV        145 mV        dac_block
-HOLD width                       18.98 ns      15.18 ns      27.61 ns      holdtiming
-HOLD falls after new phase       8.84 ns       6.32 ns       17.94 ns      holdtiming
-HOLD alternation                 0.013 ps      0.74 ps       0.050 ps      holdtiming
 ===============================  ============  ============  ============  ==========================
 
 The core gain bench closes the core alone in unity feedback with 10 pF
 loads; its margin there is not the loop's (the loop bench's 62.4 deg at
 ss_cold_bcs is the row's figure) and no row binds it.
+
+1.1 Clock generator
+-------------------
+
+The clock generator was rebuilt with RC-timed delays after the run above,
+so its HOLD rows were run again on commit e20494c by ``signoff sim
+benches/crossings.toml holdtiming --corner CROSSING`` (the holdtiming part
+of ``make crossings``). The table gives every holdtiming row with its
+limit. Every row is met.
+
+=========================  ============  ============  ============  ==============
+Figure                     ff_hot_low    ss_cold_bcs   ff_hot_wcs    Limit
+=========================  ============  ============  ============  ==============
+HOLD width, least          17.365 ns     16.941 ns     24.799 ns     at least 16 ns
+HOLD width, greatest       17.366 ns     16.941 ns     24.799 ns     at most 26 ns
+HOLD alternation           0.61 ps       0.13 ps       0.48 ps       at most 20 ps
+non-overlap gap            4.705 ns      4.718 ns      5.811 ns      3 to 9 ns
+HOLD lead                  2.644 ns      2.525 ns      2.916 ns      at least 1 ns
+HOLD lag                   9.780 ns      9.562 ns      15.794 ns     at least 8 ns
+HOLD fall after CLK        19.568 ns     19.302 ns     26.483 ns     at least 14 ns
+=========================  ============  ============  ============  ==============
+
+The function bench's step and power in section 1 were taken with the
+earlier clock generator, whose comparator drew no current.
 
 2. Slow supply ramps
 ====================
