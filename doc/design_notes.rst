@@ -1025,6 +1025,25 @@ signoff/pending keeps the row. With the clock generator of notes 3.7 to
 3.10 they lengthen HOLD by 0.25 ns at tt, where they lengthened it by 3 ns
 before.
 
+4.26 A second draw of mismatch samples at ff_cold
+-------------------------------------------------
+
+With the power-up hold of note 4.23 and the clock generator of notes 3.7
+to 3.12, all six samples of the offset bench's own draw power up at
+ff_cold (at most 0.455 mV). A second draw (``--seed 7``) loses two of six
+at the first time point of the power-up, with trouble at the beta
+multiplier's cascode node xbias.n1, the node that stops the release bench
+at ff_cold (note 2.26). The cause in the bias block is not found, and the
+case stays open in signoff/pending.
+
+4.27 Length of the static power-up
+----------------------------------
+
+The static benches' power-up lasts 40 us. The latest BIAS_RDY release over
+the corners and crossings is 15.68 us after the supply step (startup bench
+at ff_hot_wcs, doc/crossings.rst), so the power-up lasts 2.55 times the
+latest release, and it was kept.
+
 5. Logic and co-simulation
 ==========================
 
