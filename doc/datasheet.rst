@@ -70,8 +70,9 @@ The controller's ports are listed in section 9.
 Every event of a clock period follows the rising edge of CLK (6.4 MHz,
 156.25 ns). The table gives each event with its bound at every corner and
 its figure at tt from the holdtiming bench (clock generator schematic,
-the CI run of commit 008f3a4), and the controller's output delay from its
-routed timing (doc/flow.rst).
+``signoff sim signoff/blechop.toml holdtiming --corner tt`` on commit
+e20494c), and the controller's output delay from its routed timing
+(doc/flow.rst).
 
 ==============================  ===========================  ==========================================
 Event after the rising CLK      tt                           Bound at every corner
@@ -79,20 +80,31 @@ Event after the rising CLK      tt                           Bound at every corn
 UP, DN and CHOP_EN settled      0.83 ns at the controller    by CLK plus 5 ns
                                 (slow corner, routed)
 HOLD rises, DAC cells dumped    not measured                 before the first chop edge
-old phase falls                 3.18 ns after HOLD rises     at least 1 ns after HOLD rises
-new phase rises                 4.96 ns after the old falls  gap 3 to 9 ns
-HOLD falls, code latched        22.04 ns after CLK,          at least 14 ns after CLK, at least 8 ns
-                                11.71 ns after the new       after the new phase, width 16 to 26 ns
+old phase falls                 2.58 ns after HOLD rises     at least 1 ns after HOLD rises
+new phase rises                 5.12 ns after the old falls  gap 3 to 9 ns
+HOLD falls, code latched        22.38 ns after CLK,          at least 14 ns after CLK, at least 8 ns
+                                12.59 ns after the new       after the new phase, width 16 to 26 ns
                                 phase, width 20.52 ns
 ==============================  ===========================  ==========================================
 
-The DAC's code latch is transparent while HOLD is high and takes the code
-when HOLD falls. The chop state changes on every rising CLK edge while
-CHOP_EN is high (3.2 MHz); CHOP_EN is sampled on the rising edge, and while
-it is low the chop state is CHOP_SEL. The input chopper breaks before it
-makes, and the output chopper makes before it breaks, so every chopper edge
-lies inside the HOLD window. In test mode the controller drives the
-sequence of section 9.2, 32 clocks a code.
+HOLD is timed by an rppd and cap_cmim ramp that a comparator ends at
+0.4 VDD, and every other delay of the clock generator is an rppd and
+cap_cmim RC between minimum-length buffers. The DAC's code latch is
+transparent while HOLD is high and takes the code when HOLD falls, so a
+code presented after a rising CLK edge and before HOLD falls is the code
+that the DAC conducts in the period that starts at that edge. The chop
+state changes on every rising CLK edge while CHOP_EN is high (3.2 MHz);
+CHOP_EN is sampled on the rising edge, and while it is low the chop state
+is CHOP_SEL. The input chopper breaks before it makes, and the output
+chopper makes before it breaks, so every chopper edge lies inside the HOLD
+window. In test mode the controller drives the sequence of section 9.2, 32
+clocks a code.
+
+While BIAS_RDY is low, HOLD is held high and chopping is held off. The DAC
+dumps its cells and its latch follows UP and DN, and the chop state
+follows CHOP_SEL. When BIAS_RDY rises, HOLD falls and the latch keeps the
+code that was presented, so the circuit starts in a defined state without
+a clock.
 
 5. Operating conditions
 =======================
@@ -114,9 +126,11 @@ Above 3.3 V every rail-to-rail gate exceeds the 3.3 V supply for which the
 kit rates its thick-oxide MOS. doc/device_voltages.rst lists the largest
 VGS, VDS and VGD of every device at ff_cold and at ff, 105 C, 3.6 V with
 wcs passives, clocked, with the kit's ratings, and the nodes that switching
-kicks more than 0.1 V past the rails. Every such node is in the clock
-generator or on its phase lines. The DAC and the bias stay within 0.1 V of
-the rails at both corners.
+kicks more than 0.1 V past the rails; it was made with the earlier clock
+generator. With the RC-timed clock generator eight of its nodes still
+leave the rails by more than 0.1 V at ff_cold, the worst 0.47 V above VDD
+(signoff/pending). The DAC and the bias stay within 0.1 V of the rails at
+both corners.
 
 The clock generator's timing rows are simulated with VDD and VDIG each
 reaching the block through 1 Ohm and 2 nH, a bond wire and package, and no
