@@ -1166,7 +1166,8 @@ the model is given.
 
 When the DAC current switches on after HOLD, it flows through the feedback
 capacitors into the load before the amplifier answers, and the output moves
-the wrong way: 31.3 mV for 38.2 ns at tt (model bench). A single excess
+the wrong way: 31.3 mV for 38.2 ns at tt (model bench at tt, run on
+the decks without node shunts of note 6.6). A single excess
 delay absorbed it, at 39 ns. The model now adds a wrong-way pulse of V_KICK
 a unit code for every switch of the DAC current, an alpha function peaking
 T_KICK after the switch, fitted on the step clock of the bench's own
