@@ -110,8 +110,9 @@ XMPND   VDUMP   spn_d   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
 *------------------------------------------------------------------------------
 * Level shifters
 *------------------------------------------------------------------------------
-* The second pull-down has its gate on VDIG and its source on the input, so no
-* VDIG inverter is needed and no static current flows in either state.
+* A small inverter on VDIG drives the cascoded second pull-down, so each pin
+* sees only gates. A pull-down with its source on the pin stopped the startup
+* bench at tt once HOLD held the latch open through the power-up.
 * Every node here must stay within the rails at 3.6 V. Each weak load is a
 * short switch in series with a long device whose gate is tied to VSS, so a
 * falling output no longer drags the other output down through a large
@@ -121,7 +122,10 @@ XMPND   VDUMP   spn_d   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
 * source.
 XLUN1   up_c    UP      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
 XLUC1   up_a    VDD     up_c  VSS  sg13_hv_nmos w=4u   l=0.45u
-XLUN2   up_b    VDIG    UP    VSS  sg13_hv_nmos w=4u   l=0.45u
+XLUN2   up_b    VDD     up_e  VSS  sg13_hv_nmos w=4u   l=0.45u
+XLUN3   up_e    up_inv  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLUIN3  up_inv  UP      VSS   VSS  sg13_hv_nmos w=0.6u l=0.45u
+XLUIP3  up_inv  UP      VDIG  VDIG sg13_hv_pmos w=2u   l=0.45u
 XLUP1   up_a    up_b    up_la VDD  sg13_hv_pmos w=0.3u l=0.45u
 XLUL1   up_la   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
 XLUP2   up_b    up_a    up_lb VDD  sg13_hv_pmos w=0.3u l=0.45u
@@ -133,7 +137,10 @@ XLUIN   up_d    up_a    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 
 XLDN1   dn_c    DN      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
 XLDC1   dn_a    VDD     dn_c  VSS  sg13_hv_nmos w=4u   l=0.45u
-XLDN2   dn_b    VDIG    DN    VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDN2   dn_b    VDD     dn_e  VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDN3   dn_e    dn_inv  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
+XLDIN3  dn_inv  DN      VSS   VSS  sg13_hv_nmos w=0.6u l=0.45u
+XLDIP3  dn_inv  DN      VDIG  VDIG sg13_hv_pmos w=2u   l=0.45u
 XLDP1   dn_a    dn_b    dn_la VDD  sg13_hv_pmos w=0.3u l=0.45u
 XLDL1   dn_la   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
 XLDP2   dn_b    dn_a    dn_lb VDD  sg13_hv_pmos w=0.3u l=0.45u
@@ -290,6 +297,10 @@ CW27    minus   VSS   5f
 CW28    UP      VSS   10f
 CW29    DN      VSS   10f
 CW30    BIAS_RDY VSS  10f
+CWP1    up_e    VSS  2f
+CWP2    up_inv  VSS  2f
+CWP3    dn_e    VSS  2f
+CWP4    dn_inv  VSS  2f
 CWR1    pdm     VSS   10f
 CWF1    vgn     VSS   5f
 CWF2    vgp     VSS   5f

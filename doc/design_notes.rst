@@ -483,6 +483,17 @@ mirrored straight from pb the swings of cdly and trip kicked the DAC
 reference by up to 1 mV just as the lines were released. The startup row
 reads 15.44 us at ss_hot, its worst corner (startup).
 
+2.31 UP and DN shifters with the latch open at power-up
+-------------------------------------------------------
+
+Once HOLD held the code latch open through the power-up, the startup
+bench stopped at tt 108 us into its run ("timestep too small", trouble
+with node dn) and at ff_cold and ff_hot (CI run of commit e20494c). The
+second pull-down of each UP and DN shifter had its source on the pin, the
+input that stopped the clock generator's power-up at ff_cold (note 3.12). A
+small inverter on VDIG now drives a cascoded second pull-down, so each pin
+sees only gates. It is run on the startup bench at tt and ff_cold only.
+
 3. Clock generator
 ==================
 
@@ -1043,6 +1054,17 @@ The static benches' power-up lasts 40 us. The latest BIAS_RDY release over
 the corners and crossings is 15.68 us after the supply step (startup bench
 at ff_hot_wcs, doc/crossings.rst), so the power-up lasts 2.55 times the
 latest release, and it was kept.
+
+4.28 Static power-up without .ic
+--------------------------------
+
+With no node set by .ic, the static benches' power-up stopped at ff_cold
+and ff_hot at the beta multiplier's cascode node xbias.n1 (noise, loop and
+cmloop in the CI run of commit e20494c). A power-up step of 2 ns in place
+of 20 ns runs through at both corners and gives the same noise as before,
+8.71 uVrms at ff_cold and 9.74 uVrms at ff_hot (signoff sim noise on a
+copy with that step). Supplies ramped from zero over 1 us by an RC still
+stopped at both corners. The power-up then takes about five times as long.
 
 5. Logic and co-simulation
 ==========================
