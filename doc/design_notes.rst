@@ -492,7 +492,9 @@ with node dn) and at ff_cold and ff_hot (CI run of commit e20494c). The
 second pull-down of each UP and DN shifter had its source on the pin, the
 input that stopped the clock generator's power-up at ff_cold (note 3.12). A
 small inverter on VDIG now drives a cascoded second pull-down, so each pin
-sees only gates. It is run on the startup bench at tt and ff_cold only.
+sees only gates. The startup row then reads 10.996 us at tt, and at ff_cold
+the bench still stops 8.6 us into its 1 us ramp (trouble with node up), so
+the row stays open in signoff/pending. The other corners were not run.
 
 3. Clock generator
 ==================
