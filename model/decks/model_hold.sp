@@ -52,8 +52,8 @@ CWCLK   clk     0  50f
 
 .tran 0.2n {first+6*period+45n} 0 1n
 .control
-* A 2 ns power-up step: with 20 ns the first time point failed at tt and no
-* retry recovered. HOLD moved by 1 ps at tt between 5 ns and 2 ns steps.
+* A 2 ns power-up step: without node shunts and with 20 ns the first time
+* point failed at tt. HOLD moved by 1 ps at tt between 5 ns and 2 ns steps.
 optran 0 0 0 2n 40u 0
 save v(vdd) v(clk) v(hold) v(ph1) v(ph1b) v(ph2) v(ph2b) i(vsump) i(vsumn)
 save v(bias_rdy) v(xdac.rdyb) v(xdac.vbn) v(xdac.ndr) v(xdac.vbp) v(ib_dac)

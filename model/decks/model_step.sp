@@ -19,8 +19,8 @@ VEN     en_s    0  PWL(0 0 {first+period+skew} 0 {first+period+skew+1n} {vdig})
 * stopped at its first time point at ss_cold (design notes 6.7)
 .option method=gear reltol=1e-3 rshunt=1e13 cshunt=1e-14
 .control
-* A 2 ns power-up step: the first time point failed at tt with 20 ns and at
-* ff_cold with 5 ns, and no retry recovered.
+* A 2 ns power-up step: without node shunts the first time point failed at
+* tt with 20 ns and at ff_cold with 5 ns.
 optran 0 0 0 2n 40u 0
 save clk up dn vout supply ready rdyb nline pline
 run
