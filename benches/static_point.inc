@@ -3,16 +3,14 @@
 *------------------------------------------------------------------------------
 
 * Included inside the chop-state loop of every static bench, with $state set.
-* The power-up steps 2 ns: with 20 ns and no node set by .ic it stopped at
-* ff_cold and ff_hot at xbias.n1 (design notes 4.28). The power-up length
-* ($powerup) is set here. It must stay at least twice the
-* latest BIAS_RDY release over the corners and crossings.
+* The power-up length ($powerup) is set here. It must stay at least twice
+* the latest BIAS_RDY release over the corners and crossings.
 
 .control
   set powerup = 40u
   alterparam chop_state = $state
   reset
-  optran 0 0 0 2n $powerup 0
+  optran 0 0 0 20n $powerup 0
   op
   let vout      = v(outp) - v(outn)
   let ibdac     = i(vmib)

@@ -153,6 +153,12 @@ XMTP1  sy     trip  VDD    VDD  sg13_hv_pmos w=2u   l=0.45u
 XMTP2  sbar   trip  sy     VDD  sg13_hv_pmos w=2u   l=0.45u
 XMTP3  VSS    sbar  sy     VDD  sg13_hv_pmos w=2u   l=0.45u
 
+* 50 fF on the trigger output rounds its regenerative edge. Without it the
+* startup bench stopped at ff_cold just as BIAS_RDY rose, with ngspice unable
+* to solve one time point at any step, and some mismatch samples stopped in
+* their power-up.
+XCSB   sbar   VSS   cap_cmim w=6u l=6u
+
 * output
 XMBP   rdyn      sbar  VDD  VDD  sg13_hv_pmos w=2u l=0.45u
 XMBN   rdyn      sbar  VSS  VSS  sg13_hv_nmos w=1u l=0.45u

@@ -15,14 +15,17 @@
 * inverter on VDIG drives the second pull-down, so each pin sees only gates.
 * A pull-down with its gate on VDIG and its source on the pin stopped every
 * ff_cold power-up at its first time point (trouble with node clk).
+* The pin inverters are 1.2 V devices, as VDIG is their own supply. With hv
+* devices, VDIG sat near the PMOS threshold when cold, and the CLK shifter
+* took 1.7 us to settle after the supply step at ff_cold.
 
 * CLK, only the falling edge of clk_lsb is timed
 XMLC1  clk_c     CLK       VSS     VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
 XMLC2  clk_lsb   VDD       clk_c   VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
 XMLC3  clk_ls    VDD       clk_d   VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
 XMLCA  clk_d     clk_inv   VSS     VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
-XMLCB  clk_inv   CLK       VSS     VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMLCD  clk_inv   CLK       VDIG    VDIG sg13_hv_pmos w=2u   l=0.45u ng=1  ; wide, VDIG is near the hv PMOS Vt
+XMLCB  clk_inv   CLK       VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMLCD  clk_inv   CLK       VDIG    VDIG sg13_lv_pmos w=1u   l=0.13u ng=1
 XMLC4  clk_lsb   clk_ls    clk_la  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMLC5  clk_la    VSS       VDD     VDD  sg13_hv_pmos w=0.5u l=3u    ng=1
 XMLC6  clk_ls    clk_lsb   clk_lb  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -35,8 +38,8 @@ XMLE1  en_c      CHOP_EN   VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLE2  en_lsb    VDD       en_c    VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLE3  en_ls     VDD       en_d    VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLEA  en_d      en_inv    VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
-XMLEB  en_inv    CHOP_EN   VSS     VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMLED  en_inv    CHOP_EN   VDIG    VDIG sg13_hv_pmos w=2u   l=0.45u ng=1  ; wide, VDIG is near the hv PMOS Vt
+XMLEB  en_inv    CHOP_EN   VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMLED  en_inv    CHOP_EN   VDIG    VDIG sg13_lv_pmos w=1u   l=0.13u ng=1
 XMLE4  en_lsb    en_ls     en_la   VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMLE5  en_la     VSS       VDD     VDD  sg13_hv_pmos w=0.5u l=3u    ng=1
 XMLE6  en_ls     en_lsb    en_lb   VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -49,8 +52,8 @@ XMLS1  sel_c     CHOP_SEL  VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLS2  sel_lsb   VDD       sel_c   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLS3  sel_ls    VDD       sel_d   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 XMLSA  sel_d     sel_inv   VSS     VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
-XMLSB  sel_inv   CHOP_SEL  VSS     VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
-XMLSD  sel_inv   CHOP_SEL  VDIG    VDIG sg13_hv_pmos w=2u   l=0.45u ng=1  ; wide, VDIG is near the hv PMOS Vt
+XMLSB  sel_inv   CHOP_SEL  VSS     VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMLSD  sel_inv   CHOP_SEL  VDIG    VDIG sg13_lv_pmos w=1u   l=0.13u ng=1
 XMLS4  sel_lsb   sel_ls    sel_la  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMLS5  sel_la    VSS       VDD     VDD  sg13_hv_pmos w=0.5u l=3u    ng=1
 XMLS6  sel_ls    sel_lsb   sel_lb  VDD  sg13_hv_pmos w=0.3u l=0.45u ng=1

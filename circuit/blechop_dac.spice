@@ -110,8 +110,8 @@ XMPND   VDUMP   spn_d   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
 *------------------------------------------------------------------------------
 * Level shifters
 *------------------------------------------------------------------------------
-* A small inverter on VDIG drives the cascoded second pull-down, so each pin
-* sees only gates. A pull-down with its source on the pin stopped the startup
+* A small inverter of 1.2 V devices on VDIG drives the cascoded second
+* pull-down, so each pin sees only gates. A pull-down with its source on the pin stopped the startup
 * bench at tt once HOLD held the latch open through the power-up.
 * Every node here must stay within the rails at 3.6 V. Each weak load is a
 * short switch in series with a long device whose gate is tied to VSS, so a
@@ -124,8 +124,8 @@ XLUN1   up_c    UP      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
 XLUC1   up_a    VDD     up_c  VSS  sg13_hv_nmos w=4u   l=0.45u
 XLUN2   up_b    VDD     up_e  VSS  sg13_hv_nmos w=4u   l=0.45u
 XLUN3   up_e    up_inv  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
-XLUIN3  up_inv  UP      VSS   VSS  sg13_hv_nmos w=0.6u l=0.45u
-XLUIP3  up_inv  UP      VDIG  VDIG sg13_hv_pmos w=2u   l=0.45u
+XLUIN3  up_inv  UP      VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XLUIP3  up_inv  UP      VDIG  VDIG sg13_lv_pmos w=1u   l=0.13u
 XLUP1   up_a    up_b    up_la VDD  sg13_hv_pmos w=0.3u l=0.45u
 XLUL1   up_la   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
 XLUP2   up_b    up_a    up_lb VDD  sg13_hv_pmos w=0.3u l=0.45u
@@ -139,8 +139,8 @@ XLDN1   dn_c    DN      VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
 XLDC1   dn_a    VDD     dn_c  VSS  sg13_hv_nmos w=4u   l=0.45u
 XLDN2   dn_b    VDD     dn_e  VSS  sg13_hv_nmos w=4u   l=0.45u
 XLDN3   dn_e    dn_inv  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u
-XLDIN3  dn_inv  DN      VSS   VSS  sg13_hv_nmos w=0.6u l=0.45u
-XLDIP3  dn_inv  DN      VDIG  VDIG sg13_hv_pmos w=2u   l=0.45u
+XLDIN3  dn_inv  DN      VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XLDIP3  dn_inv  DN      VDIG  VDIG sg13_lv_pmos w=1u   l=0.13u
 XLDP1   dn_a    dn_b    dn_la VDD  sg13_hv_pmos w=0.3u l=0.45u
 XLDL1   dn_la   VSS     VDD   VDD  sg13_hv_pmos w=0.5u l=3u
 XLDP2   dn_b    dn_a    dn_lb VDD  sg13_hv_pmos w=0.3u l=0.45u

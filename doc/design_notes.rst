@@ -1068,6 +1068,42 @@ of 20 ns runs through at both corners and gives the same noise as before,
 copy with that step). Supplies ramped from zero over 1 us by an RC still
 stopped at both corners. The power-up then takes about five times as long.
 
+4.29 Power-up stops traced to the ready trigger
+----------------------------------------------
+
+At ff_cold the startup bench stopped in its 1 us ramp 8.6 us after the
+start, just as BIAS_RDY began to rise (trouble reported at node up), and the
+transient power-up of the clocked and static benches stopped for some
+mismatch samples (a second draw, ``--seed 7``, lost two of six at ff_cold)
+and for the loop bench at ff_cold in one chop state. In each case ngspice
+could not solve one time point at any step. The node it names once the
+operating point is lost (xbias.n1, chop_en, up) is not the cause. A
+startup run saving every node up to the stop showed the bias block's
+Schmitt trigger switching there, so the regenerative edge of the ready
+trigger is the likely cause. 50 fF of cap_cmim on the trigger output (sbar)
+rounds that edge. With it the startup row is met at the five corners
+(11.00 us at tt, 15.45 at ss_hot, 12.09 at ss_cold, 7.62 at ff_cold and
+9.37 at ff_hot), all six samples of the second draw power up at ff_cold
+and at ff_hot and read at most 0.462 mV at ff_cold, and the static benches
+power up at ff_cold and ff_hot with the 20 ns step, so the 2 ns step of
+note 4.28 was dropped. Noise, loop and common-mode phase margin read as
+before at both corners (noise 8.708 and 9.742 uVrms). These are signoff sim
+runs on a copy of the project, outside CI.
+
+At the same time the inverters on VDIG that take the pins of the level
+shifters became 1.2 V devices. With hv devices VDIG sat near the PMOS
+threshold when cold, and the CLK shifter took about 1.7 us to settle after
+the supply step at ff_cold. That change alone did not cure the stops: three
+of the six samples of the second draw still stopped. It moved the hold
+timing by less than 10 ps at every corner (holdtiming at the five corners).
+
+Tried first and not kept: a 10 ns power-up step (sample 6 of the project's
+own draw then stopped at ff_cold), reltol of 1e-4 (cured one sample, and
+costs time on every clocked run), and repeating a stopped power-up with a
+shorter step (the repeat reached the same operating point within 1 nV, but
+the first attempt's errors stay in the run log, and signoff run refuses
+such a run).
+
 5. Logic and co-simulation
 ==========================
 

@@ -7,8 +7,9 @@ the summing nodes of a fully differential folded-cascode amplifier with a
 class-AB output, Miller compensation, continuous-time CMFB and 3.2 MHz
 voltage chopping. Each side feeds back through 20 kOhm in parallel with
 40 pF, which sets a 200 kHz pole and a nominal step of 1.05 V from code 0 to
-code +1. It works from 2.7 to 3.6 V and from -40 to 105 C, with sg13_hv MOS,
-rppd and rsil resistors and cap_cmim. A test-mode controller in
+code +1. It works from 2.7 to 3.6 V and from -40 to 105 C, with sg13_hv MOS
+(sg13_lv MOS only in the inverters on VDIG that take the logic pins), rppd and
+rsil resistors and cap_cmim. A test-mode controller in
 SystemVerilog (blechop_ctrl) passes the modulator's codes in normal
 operation and steps the IP through codes 0, +1, 0 and -1 with chopping off
 and then on for a tester, and a SystemVerilog real-number model
