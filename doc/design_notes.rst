@@ -1104,6 +1104,27 @@ shorter step (the repeat reached the same operating point within 1 nV, but
 the first attempt's errors stay in the run log, and signoff run refuses
 such a run).
 
+4.30 Power-up stops after the trigger capacitor
+----------------------------------------------
+
+The CI run of commit 1a74351, on the circuit of note 4.29, still lost
+power-ups that the runs outside CI had not tried. The noise bench stopped
+at ss_cold in chop state 0, between 11 and 14 us of its power-up, where
+BIAS_RDY rises and the ready trigger switches. Samples 4, 5 and 6 of the
+offset bench's own draw stopped at ff_cold, all of which had run before
+note 4.29, and sample 4 stopped within the first 3 us, well before the
+trigger switches (optran runs of its deck cut short at 3, 6, 9 and 12 us).
+The model bench's own noise run stopped at ss_cold as the noise bench did,
+and its step deck stopped at ff_cold 11.2 us into its transient, after a
+power-up that ran.
+So the trigger's edge is not the only point where ngspice's transient op
+fails, and the change of note 4.29 moved the stops rather than removing
+them. Every such point found so far is a regenerative edge (a level
+shifter's pair, the ready trigger). The rows stay open in signoff/pending.
+The next steps are a ready threshold with no positive feedback and level
+shifters whose pull-downs win at once after the supply step, then a run of
+every power-up at the five corners before CI.
+
 5. Logic and co-simulation
 ==========================
 

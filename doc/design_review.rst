@@ -387,13 +387,13 @@ that covers each. Where a case is still open, signoff/pending says so.
      - The clock generator holds HOLD high and chopping off until
        BIAS_RDY, so the latch loads the code on UP and DN through the
        power-up and the chop state follows CHOP_SEL. No bench or model
-       deck carries .ic (design notes 4.23). The power-ups that still
-       stopped did so at the ready trigger's regenerative edge, which a
-       50 fF output capacitor rounds (design notes 4.29).
+       deck carries .ic (design notes 4.23). Some power-ups still stop
+       in ngspice at regenerative edges (a level shifter's pair, the
+       ready trigger), and the fix of design notes 4.29 moved the stops
+       rather than removing them (design notes 4.30).
      - noise, loop and cmloop rows, whose operating-point check refuses a
-       wrong code; [[fault]] start_hold_slip fails spec:noise; offset row
-       at five corners; a second draw (``--seed 7``) at ff_cold, run
-       outside CI
+       wrong code; [[fault]] start_hold_slip fails spec:noise; offset and
+       noise rows open in signoff/pending while power-ups stop
    * - T4
      - HOLD is set by parasitic-sized charge: 10 fF per node moves it by
        3 ns, and it is 15.18 ns at ss_cold_bcs and 27.61 ns at ff_hot_wcs.
