@@ -1121,9 +1121,15 @@ So the trigger's edge is not the only point where ngspice's transient op
 fails, and the change of note 4.29 moved the stops rather than removing
 them. Every such point found so far is a regenerative edge (a level
 shifter's pair, the ready trigger). The rows stay open in signoff/pending.
-The next steps are a ready threshold with no positive feedback and level
-shifters whose pull-downs win at once after the supply step, then a run of
-every power-up at the five corners before CI.
+A threshold with no positive feedback was tried on a copy: a plain
+inverter on trip in place of the Schmitt trigger, without the capacitor.
+The noise bench then ran at ss_cold (9.117 uVrms), and samples 4 to 6 of
+the offset draw powered up at ff_cold, but sample 2 stopped there instead,
+later than 5 us into its power-up (signoff sim with --at clocks=2, and
+optran runs of its deck cut short at 1, 2, 3 and 5 us). That change is not
+in the circuit. The next steps are to place each remaining stop in time
+and circuit, to make every level shifter's pull-down win at once after the
+supply step, and to run every power-up at the five corners before CI.
 
 5. Logic and co-simulation
 ==========================
