@@ -155,8 +155,8 @@ XMTP3  VSS    sbar  sy     VDD  sg13_hv_pmos w=2u   l=0.45u
 
 * 50 fF on the trigger output rounds its regenerative edge. Without it the
 * startup bench stopped at ff_cold just as BIAS_RDY rose, with ngspice unable
-* to solve one time point at any step, and some mismatch samples stopped in
-* their power-up.
+* to solve one time point at any step. Other power-ups still stop elsewhere
+* (design notes 4.30).
 XCSB   sbar   VSS   cap_cmim w=6u l=6u
 
 * output

@@ -111,8 +111,9 @@ XMPND   VDUMP   spn_d   pcn   VDD  sg13_hv_pmos w=10u  l=0.45u
 * Level shifters
 *------------------------------------------------------------------------------
 * A small inverter of 1.2 V devices on VDIG drives the cascoded second
-* pull-down, so each pin sees only gates. A pull-down with its source on the pin stopped the startup
-* bench at tt once HOLD held the latch open through the power-up.
+* pull-down, so each pin sees only gates. A pull-down with its source on the
+* pin stopped the startup bench at tt once HOLD held the latch open through
+* the power-up.
 * Every node here must stay within the rails at 3.6 V. Each weak load is a
 * short switch in series with a long device whose gate is tied to VSS, so a
 * falling output no longer drags the other output down through a large
