@@ -107,11 +107,9 @@ corner, and the worst line error after it was 0.53 mV (PMOS line, ff_cold).
 3. Misses
 =========
 
-The HOLD width leaves its 16 to 26 ns rows at ss_cold_bcs and ff_hot_wcs,
-and HOLD falls less than 8 ns after the new phase at ss_cold_bcs (design
-notes 3.6). signoff/pending lists it as hold_width_crossings. No other
-figure above misses a row. The step stays inside the 0.60 to 1.60 V of
-main_function at the three crossings, even where the HOLD width misses.
+No figure above misses a row. Every hold-timing row of section 1.1 is met
+at the three crossings on the RC-timed clock generator, and the step stays
+inside the 0.60 to 1.60 V of main_function at the three crossings.
 The release bench (no row) stops at ff_cold in its paused ramp (design
 notes 2.26, signoff/pending release_ff_cold); the crossings above ran it
 through.

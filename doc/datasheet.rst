@@ -177,11 +177,15 @@ is within 1 mV of its reference.
 The table gives every row of the specification and the project's own rows
 with its least, typical (tt) and greatest figure over the five corners (the
 pattern, step match, test-mode step and model rows over the first four),
-all from the CI run of commit 7b0a51d (``make test`` on a clean clone). The
-column "From" says what made the figure: the whole circuit with the drawn
-core extracted (wiring capacitance) and the other blocks on their
-schematics, a block's schematic, the model, or the controller's RTL and
-routed netlist. Rows with mismatch give the worst of six fixed-seed
+from the CI run of commit 7b0a51d (``make test`` on a clean clone). The
+supply power and the hold-timing rows come instead from runs on commit
+c71d0ea, whose circuit is the one shipped: ``signoff sim
+signoff/blechop.toml function --corner tt`` (the bench of ``make sim``) and
+``signoff sim signoff/blechop.toml holdtiming --corner CORNER`` at each
+corner. The column "From" says what made the figure: the whole circuit
+with the drawn core extracted (wiring capacitance) and the other blocks on
+their schematics, a block's schematic, the model, or the controller's RTL
+and routed netlist. Rows with mismatch give the worst of six fixed-seed
 samples at each corner. README.md gives the figure at each corner.
 
 ===================================  ==================  ==========  ==========  ==========  ========================
@@ -189,7 +193,7 @@ Row                                  Limit               Least       tt         
 ===================================  ==================  ==========  ==========  ==========  ========================
 step, tt (main_function_typ)         1.00 to 1.10 V      -           1.013 V     -           whole, extracted core
 step (main_function)                 0.60 to 1.60 V      0.902 V     1.013 V     1.184 V     whole, extracted core
-supply power (power)                 at most 4 mW, tt    -           2.13 mW     -           whole, extracted core
+supply power (power)                 at most 4 mW, tt    -           2.60 mW     -           whole, extracted core
 loop phase margin (loop_pm)          at least 50 deg     70.3 deg    80.1 deg    83.0 deg    whole, extracted core
 common-mode loop margin (cmfb_pm)    at least 45 deg     64.5 deg    70.2 deg    71.7 deg    whole, extracted core
 output noise (noise)                 at most 16 uVrms    8.71 uVrms  9.31        10.05       whole, extracted core
@@ -209,14 +213,14 @@ route violations (flow_route)        0                   -           0          
 core open-loop gain (b)              at least 70 dB      113.8 dB    120.2       120.8       core alone, extracted
 DAC step-current match               at most 2 %         0.055 %     0.067       0.078       DAC schematic
 DAC least VDS - VDSAT                at least 0 mV       124 mV      149         189         DAC schematic
-HOLD width, even against odd         at most 20 ps       0.01 ps     0.27        0.42        clock generator (c)
-HOLD width, least                    at least 16 ns      16.56 ns    20.52       25.08       clock generator (c)
-HOLD width, greatest                 at most 26 ns       16.56 ns    20.52       25.08       clock generator (c)
-chop gap, least                      at least 3 ns       4.00 ns     4.96        6.48        clock generator (c)
-chop gap, greatest                   at most 9 ns        4.00 ns     4.96        6.48        clock generator (c)
-old phase falls after HOLD rises     at least 1 ns       2.14 ns     3.18        5.34        clock generator (c)
-HOLD falls after new phase rises     at least 8 ns       8.84 ns     11.71       12.13       clock generator (c)
-HOLD falls after CLK                 at least 14 ns      17.65 ns    22.04       27.48       clock generator (c)
+HOLD width, even against odd         at most 20 ps       0.02 ps     0.29        0.82        clock generator (c)
+HOLD width, least                    at least 16 ns      16.55 ns    20.52       25.40       clock generator (c)
+HOLD width, greatest                 at most 26 ns       16.55 ns    20.52       25.40       clock generator (c)
+chop gap, least                      at least 3 ns       4.06 ns     5.12        6.62        clock generator (c)
+chop gap, greatest                   at most 9 ns        4.06 ns     5.12        6.62        clock generator (c)
+old phase falls after HOLD rises     at least 1 ns       1.90 ns     2.58        3.89        clock generator (c)
+HOLD falls after new phase rises     at least 8 ns       9.78 ns     12.59       14.90       clock generator (c)
+HOLD falls after CLK                 at least 14 ns      17.88 ns    22.38       28.34       clock generator (c)
 ===================================  ==================  ==========  ==========  ==========  ========================
 
 (a) At ff_cold four of six samples: samples 4 and 5 stopped in their
@@ -347,11 +351,17 @@ Segment    Clocks         Code  up   dn   chop_en  strobe       tm_done
 done       258 onwards    0     0    0    1        low          1
 =========  =============  ====  ===  ===  =======  ===========  =======
 
-chop_sel stays low throughout. Each hold lasts 32 clocks (5 us), which is
-6.3 time constants of the 200 kHz output pole, so the output has settled to
-within 0.3 % of a step when strobe rises. strobe is high for exactly one
-clock per segment, eight in all. The whole sequence takes 256 clocks
-(40 us) after the two clocks of synchronisation.
+chop_sel stays low throughout. Each hold lasts 32 clocks (5 us), and
+strobe rises at the start of its last clock, 4.84 us after the code
+changed. With R_FB and C_FB of section 10 the output pole's time constant
+is 0.80 us at tt and 0.64 us at ff_cold, so the output has settled to
+within 0.3 % of a step when strobe rises. With the wcs passives of ss_hot
+and ss_cold the time constant is 0.98 us and 0.96 us, 5 us is 5.1 and 5.2
+time constants, and the output is still about 0.7 % of a step short of its
+final value when strobe rises and 0.6 % at the end of the hold. The step
+match is not harmed, because the steps of one chop state settle alike.
+strobe is high for exactly one clock per segment, eight in all. The whole
+sequence takes 256 clocks (40 us) after the two clocks of synchronisation.
 
 The timing of test mode is summarised below.
 
@@ -492,8 +502,7 @@ core. The operating points of every bench come from a power-up transient,
 because ngspice finds no DC operating point of the whole circuit (design
 notes 2.4, 4.4 and 4.13), and every bench puts 10 fF from each node to
 ground so that the power-up converges with the extracted core (design notes
-4.17 and 4.21). Those shunts lower the tt step from 1.033 V to 1.014 V, because they
-lengthen HOLD. The
+4.17 and 4.21). The
 static benches start the DAC latch at code +1 by ``.ic`` and check the code
 they reach; the clocked benches power up at code 0.
 
@@ -504,12 +513,15 @@ The following are not met, and signoff/pending lists each with its reason.
 - The model's SNR misses its 95 dB stretch row at every corner, because the
   model carries the circuit's own in-band noise (section 10).
 - The 10 fF node shunts that the clocked benches need for their power-up
-  also load the clock generator's internal nodes and lengthen HOLD from
-  20.50 ns to 23.50 ns at tt and to 29.23 ns at ss_hot, above the 26 ns of
-  hold_width_max (design notes 6.1). The clocked figures of section 7 and
-  the model's T_HOLD are taken with that longer HOLD; the hold-timing rows
-  are judged without shunts. At the corner crossings the HOLD width also
-  leaves its 16 to 26 ns range (design notes 3.6).
+  also load the clock generator's internal nodes. On the RC-timed clock
+  generator they lengthen HOLD by 0.25 ns at tt (20.520 ns without them and
+  20.767 ns with them, design notes 3.10), and the hold-timing rows are
+  judged without them. The clocked figures of section 7 and the model's
+  parameters of section 10 come from the CI run of commit 7b0a51d, with the
+  earlier clock generator, whose HOLD the shunts lengthened from 20.50 ns to
+  23.50 ns at tt and to 29.23 ns at ss_hot (design notes 6.1). With that
+  clock generator the function bench's tt step read 1.014 V with the shunts
+  and 1.033 V with 1 fF (design notes 4.21).
 - At ff_cold and at ff, 105 C, 3.6 V switching kicks some clock-generator
   nodes and phase lines more than 0.1 V past the rails
   (doc/device_voltages.rst).

@@ -40,18 +40,22 @@ that window.
 The table gives every row with its worst figure at each corner (tt at
 3.3 V and 27 C; ss_hot and ss_cold at 2.7 V, 105 C and -40 C; ff_cold at
 3.6 V and -40 C; ff_hot at 2.7 V and 105 C). The pattern, step match,
-test-mode step and model rows run at the first four. All figures come from
+test-mode step and model rows run at the first four. The figures come from
 the CI run of commit 7b0a51d on a clean clone (`make test`): `signoff run
 signoff/blechop_core.toml`, which printed SIGNOFF PASS (zero DRC errors in
 the kit's KLayout deck, an LVS match, and the core gain row on the
 extracted core), and `signoff run signoff/blechop.toml`, which printed
-SIGNOFF OPEN because the offset row is open. In the whole-circuit benches
-the core is the extracted one (wiring capacitance, parasitics "c") and the
-bias, DAC, clock generator and feedback network are schematics; signoff
-prints "met on the schematic" for these rows because those four blocks are
-not drawn. The last column says what each figure comes from. The benches
-put 10 fF from every node to ground for convergence, which lowered the tt
-step from 1.033 V to 1.014 V when it was measured (design notes 4.21).
+SIGNOFF OPEN because the offset row is open. The supply power and the
+hold-timing rows come instead from runs on commit c71d0ea, whose circuit is
+the one shipped: `signoff sim signoff/blechop.toml function --corner tt`
+(the bench of `make sim`) and `signoff sim signoff/blechop.toml holdtiming
+--corner CORNER` at each corner. In the whole-circuit benches the core is
+the extracted one (wiring capacitance, parasitics "c") and the bias, DAC,
+clock generator and feedback network are schematics; signoff prints "met on
+the schematic" for these rows because those four blocks are not drawn. The
+last column says what each figure comes from. The benches put 10 fF from
+every node to ground for convergence, which lowered the tt step from
+1.033 V to 1.014 V when it was measured (design notes 4.21).
 Rows that are not met, and parts not yet built, are listed with their
 reasons in [signoff/pending](signoff/pending).
 
@@ -59,7 +63,7 @@ reasons in [signoff/pending](signoff/pending).
 |---|---|---|---|---|---|---|---|
 | step, tt (main_function_typ) | 1.00 to 1.10 V | 1.013 V | - | - | - | - | whole circuit, core extracted |
 | step (main_function) | 0.60 to 1.60 V | 1.013 V | 0.902 | 0.995 | 1.184 | 1.117 | whole circuit, core extracted |
-| supply power (power) | at most 4 mW (tt) | 2.13 mW | - | - | - | - | whole circuit, core extracted |
+| supply power (power) | at most 4 mW (tt) | 2.60 mW | - | - | - | - | whole circuit, core extracted |
 | loop phase margin (loop_pm) | at least 50 deg | 80.1 deg | 73.1 | 76.6 | 82.8 | 70.3 | whole circuit, core extracted |
 | common-mode loop phase margin (cmfb_pm) | at least 45 deg | 70.2 deg | 67.8 | 71.5 | 71.7 | 64.5 | whole circuit, core extracted |
 | output noise (noise) | at most 16 uVrms | 9.31 uVrms | 10.05 | 9.12 | 8.71 | 9.74 | whole circuit, core extracted, .noise estimate |
@@ -79,22 +83,25 @@ reasons in [signoff/pending](signoff/pending).
 | core open-loop gain (core_gain, blechop_core) | at least 70 dB | 120.2 dB | 114.8 | 120.2 | 120.8 | 113.8 | core alone, extracted |
 | DAC step-current match, 6 seeds (dac_step_match) | at most 2 % | 0.067 % | 0.061 | 0.078 | 0.071 | 0.055 | DAC, schematic |
 | DAC least VDS - VDSAT, 6 seeds (dac_headroom) | at least 0 mV | 149 mV | 158 | 124 | 144 | 189 | DAC, schematic |
-| HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.27 ps | 0.16 | 0.42 | 0.02 | 0.01 | clock generator, schematic |
-| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | 18.98 | clock generator, schematic |
-| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.08 | 21.26 | 16.56 | 18.98 | clock generator, schematic |
-| chop gap, least (chop_gap_min) | at least 3 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | 4.50 | clock generator, schematic |
-| chop gap, greatest (chop_gap_max) | at most 9 ns | 4.96 ns | 6.48 | 6.32 | 4.00 | 4.51 | clock generator, schematic |
-| old phase falls after HOLD rises (hold_lead) | at least 1 ns | 3.18 ns | 5.34 | 3.29 | 2.14 | 4.64 | clock generator, schematic |
-| HOLD falls after new phase rises (hold_lag) | at least 8 ns | 11.71 ns | 12.13 | 10.84 | 9.88 | 8.84 | clock generator, schematic |
-| HOLD falls after CLK (hold_fall) | at least 14 ns | 22.04 ns | 27.48 | 23.19 | 17.65 | 20.75 | clock generator, schematic |
+| HOLD width, even against odd clocks (hold_alternation) | at most 20 ps | 0.29 ps | 0.02 | 0.11 | 0.07 | 0.82 | clock generator, schematic |
+| HOLD width, least (hold_width_min) | at least 16 ns | 20.52 ns | 25.40 | 24.52 | 16.55 | 17.37 | clock generator, schematic |
+| HOLD width, greatest (hold_width_max) | at most 26 ns | 20.52 ns | 25.40 | 24.52 | 16.55 | 17.37 | clock generator, schematic |
+| chop gap, least (chop_gap_min) | at least 3 ns | 5.12 ns | 6.62 | 6.28 | 4.06 | 4.71 | clock generator, schematic |
+| chop gap, greatest (chop_gap_max) | at most 9 ns | 5.12 ns | 6.62 | 6.28 | 4.06 | 4.71 | clock generator, schematic |
+| old phase falls after HOLD rises (hold_lead) | at least 1 ns | 2.58 ns | 3.89 | 3.14 | 1.90 | 2.64 | clock generator, schematic |
+| HOLD falls after new phase rises (hold_lag) | at least 8 ns | 12.59 ns | 14.74 | 14.90 | 10.33 | 9.78 | clock generator, schematic |
+| HOLD falls after CLK (hold_fall) | at least 14 ns | 22.38 ns | 28.34 | 26.88 | 17.88 | 19.57 | clock generator, schematic |
 
-The 10 fF node shunts of the clocked benches also lengthen HOLD, from
-20.50 ns to 23.50 ns at tt (29.23 ns at ss_hot), so the clocked figures and
-the model are taken with a HOLD longer than the one that the holdtiming
-rows judge without shunts; signoff/pending lists it as
-hold_width_node_shunts (design notes 6.1). The corner
-crossings are recorded in [doc/crossings.rst](doc/crossings.rst), and the
-model's parameters at each corner in doc/datasheet.rst section 10.
+On the RC-timed clock generator the 10 fF node shunts of the clocked
+benches lengthen HOLD by 0.25 ns at tt (20.520 ns without them and
+20.767 ns with them, design notes 3.10), and the holdtiming rows are judged
+without them. The clocked figures and the model parameters of the CI run of
+commit 7b0a51d were taken with the earlier clock generator, whose HOLD the
+shunts lengthened from 20.50 ns to 23.50 ns at tt (29.23 ns at ss_hot,
+design notes 6.1). signoff/pending lists the shunts as
+hold_width_node_shunts. The corner crossings are recorded in
+[doc/crossings.rst](doc/crossings.rst), and the model's parameters at each
+corner in doc/datasheet.rst section 10.
 
 The drawn core (layout/blechop_core.py, 282.0 um by 193.2 um) is pictured
 below; doc/datasheet.rst section 8 describes its matching.
